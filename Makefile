@@ -2,7 +2,7 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := shirova_core shirova_array shirova_driver shirova_dump
+CELLS := shirova_core shirova_park shirova_array shirova_driver shirova_dump
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlist logic logic-test flow test dac-tt signoff records clean

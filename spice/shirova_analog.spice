@@ -1,11 +1,13 @@
-* Shirova analog cells: core, unit array, dump follower and 19 switch drivers
+* Shirova analog cells: core, code-0 park, unit array, dump follower and 19 switch drivers
 
 * VCAS and VCASG are the two sides of the gain chain's loop-break point: the level above joins
 * them, and the loop bench injects its probe between them.
 .subckt shirova_analog VDD VSS IREF IOUT L0 L1 L2 L3 L4 L5 L6 L7 L8 L9 L10 L11 L12 L13 L14
 + L15 L16 L17 L18 ZERO VCAS VCASG
 
-Xcore VDD VSS VSSC IREF VGU SUM IOUT ZERO VCAS VCASG shirova_core
+Xcore VDD VSS VSSC IREF VGU SUM CD VBN VCAS VCASG shirova_core
+
+Xpark VDD VSS VBN ZERO SUM CD IOUT shirova_park
 
 Xarray VSS VSSC VGU SUM DUMP ON0 ON1 ON2 ON3 ON4 ON5 ON6 ON7 ON8 ON9 ON10 ON11 ON12 ON13 ON14
 + ON15 ON16 ON17 ON18 OFF0 OFF1 OFF2 OFF3 OFF4 OFF5 OFF6 OFF7 OFF8 OFF9 OFF10 OFF11 OFF12
