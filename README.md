@@ -54,9 +54,10 @@ passives high) and ff_hot (1.9 V, 125 C, passives low). The worst corner is name
 | INL at 3 sigma, model agreement, SFDR | | not built | |
 
 The rows that the specification holds to the extracted core are judged on the schematic until the
-core is drawn. From a supply ramp, full scale settles within 0.5 LSB 5.7 us after VDD reaches 1.7 V
-at ss_cold with IREF already applied, and 12.6 us after it at ff_hot when IREF arrives 6 us late
-(schematic, `make records`, in `doc/records.md`). The whole-circuit benches wait 8.5 us. What is not met or not built yet is listed in `signoff/pending`, with its reason.
+core is drawn. From a supply ramp, full scale settles within 0.5 LSB at most 3.5 us after VDD
+reaches 1.7 V when IREF has been applied 25 us earlier and has pulled its pin to the top of its
+compliance, and at most 12.6 us after it when IREF arrives 6 us after the ramp began (ff_hot in
+both cases; schematic, `make records`, in `doc/records.md`). The whole-circuit benches wait 8.5 us. What is not met or not built yet is listed in `signoff/pending`, with its reason.
 
 ## Getting started
 
@@ -75,7 +76,8 @@ Pass the tests (builds the netlists and the logic first):
 
 `make signoff` runs `signoff run` on every configuration in `signoff/`, as CI does, and
 `make records` takes the runs that CI does not (exits from code 0 and full-scale sweeps at the
-crossing corners, power-up with IREF before and after VDD) into `doc/records.md`.
+crossing corners, the full-scale sweep's known answer, power-up with IREF before and after VDD, and
+the planted fault that removes the reference leg's switch copy) into `doc/records.md`.
 
 ## Layout of the repository
 

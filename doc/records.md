@@ -5,7 +5,13 @@ Schematic runs of `signoff sim` made by `make records`. Each line is the run's o
 The passives are at each corner's own extreme; the crossings with the passives at the other extreme are not run,
 because `--at` cannot move them.
 
+## Known answer of the full-scale sweep
+
+At tt the 1 GOhm leak raises fs_change_lsb from 1.5683e-05 to 0.00091568 LSB, so it adds 0.9000 nA over the pin window against 0.90 nA expected (0.9 V over 1 GOhm). The bench resolves 7.95e-08 LSB (0.0795 pA). The known answer holds within 5 %.
+
 ## exits-ff_hot-vdd_1_7 (exit 0)
+
+Run with `signoff sim signoff/shirova.toml exits --corner ff_hot --at vdd=1.7`.
 
 ```
 exits ff_hot vdd=1.7: exit_to_001_settle_ns=13.11, exit_to_001_error_lsb=0.0037, exit_to_016_settle_ns=27.64, exit_to_016_error_lsb=0.006, exit_to_128_settle_ns=80.94, exit_to_128_error_lsb=0.1249, exit_to_255_settle_ns=366.74, exit_to_255_error_lsb=0.3602
@@ -13,11 +19,15 @@ exits ff_hot vdd=1.7: exit_to_001_settle_ns=13.11, exit_to_001_error_lsb=0.0037,
 
 ## exits-ff_hot (exit 0)
 
+Run with `signoff sim signoff/shirova.toml exits --corner ff_hot`.
+
 ```
 exits ff_hot: exit_to_001_settle_ns=13.97, exit_to_001_error_lsb=0.0035, exit_to_016_settle_ns=28.47, exit_to_016_error_lsb=0.0031, exit_to_128_settle_ns=83.13, exit_to_128_error_lsb=0.0921, exit_to_255_settle_ns=160.61, exit_to_255_error_lsb=0.2813
 ```
 
 ## exits-ss_cold-temp_125 (exit 0)
+
+Run with `signoff sim signoff/shirova.toml exits --corner ss_cold --at temp=125`.
 
 ```
 exits ss_cold temp=125.0: exit_to_001_settle_ns=8.57, exit_to_001_error_lsb=0.0038, exit_to_016_settle_ns=25.5, exit_to_016_error_lsb=0.0083, exit_to_128_settle_ns=78.31, exit_to_128_error_lsb=0.1218, exit_to_255_settle_ns=159.01, exit_to_255_error_lsb=0.3475
@@ -25,11 +35,15 @@ exits ss_cold temp=125.0: exit_to_001_settle_ns=8.57, exit_to_001_error_lsb=0.00
 
 ## exits-ss_cold-vdd_1_9 (exit 0)
 
+Run with `signoff sim signoff/shirova.toml exits --corner ss_cold --at vdd=1.9`.
+
 ```
 exits ss_cold vdd=1.9: exit_to_001_settle_ns=9.33, exit_to_001_error_lsb=0.0001, exit_to_016_settle_ns=19.89, exit_to_016_error_lsb=0.0061, exit_to_128_settle_ns=66.61, exit_to_128_error_lsb=0.0755, exit_to_255_settle_ns=106.7, exit_to_255_error_lsb=0.2049
 ```
 
 ## exits-ss_cold (exit 0)
+
+Run with `signoff sim signoff/shirova.toml exits --corner ss_cold`.
 
 ```
 exits ss_cold: exit_to_001_settle_ns=28.45, exit_to_001_error_lsb=0.0003, exit_to_016_settle_ns=19.75, exit_to_016_error_lsb=0.0101, exit_to_128_settle_ns=82.43, exit_to_128_error_lsb=0.1119, exit_to_255_settle_ns=98.44, exit_to_255_error_lsb=0.2864
@@ -37,85 +51,167 @@ exits ss_cold: exit_to_001_settle_ns=28.45, exit_to_001_error_lsb=0.0003, exit_t
 
 ## exits-tt (exit 0)
 
+Run with `signoff sim signoff/shirova.toml exits --corner tt`.
+
 ```
 exits tt: exit_to_001_settle_ns=7.08, exit_to_001_error_lsb=0.0001, exit_to_016_settle_ns=21.86, exit_to_016_error_lsb=0.0051, exit_to_128_settle_ns=66.68, exit_to_128_error_lsb=0.0852, exit_to_255_settle_ns=118.62, exit_to_255_error_lsb=0.2276
 ```
 
 ## fullscale-ff_hot-vdd_1_7 (exit 0)
 
+Run with `signoff sim signoff/shirova.toml fullscale --corner ff_hot --at vdd=1.7`.
+
 ```
-fullscale ff_hot vdd=1.7: fs_error_pct=0.010271, sum_v=0.37733, vcas_v=0.9052, ref_drain_v=0.37995, unit_drain_v=0.37424, drain_offset_mv=-5.7101, i_max=0.00025503, i_min=0.00025503, i_low=0.00025503, i_high=0.00025503, vcas_low=0.91277, vcas_high=0.90138, fs_change_lsb=0, rout_mohm=8e+11, stage3_margin_low_v=0.78723, stage3_margin_high_v=0.79862, dump_minus_sum_254_v=0.15429, dump_minus_sum_128_v=0.03951, dump_minus_sum_0_v=0.0055636
-row fs_change, met on the schematic: 0 LSB (at most 0.1) at ff_hot vdd=1.7
+fullscale ff_hot vdd=1.7: fs_error_pct=0.010271, fs_error_signed_pct=0.010271, sum_v=0.37733, vcas_v=0.9052, ref_drain_v=0.37995, unit_drain_v=0.37424, drain_offset_mv=-5.7101, stage3_margin_low_v=0.78723, stage3_margin_high_v=0.79862, dump_minus_sum_254_v=0.15429, dump_minus_sum_128_v=0.03951, dump_minus_sum_0_v=0.0055636, fs_change_lsb=1.9687e-05, fs_change_below_resolution=0, fs_resolution_lsb=5.7676e-08, rout_mohm=40636, rout_is_lower_bound=0
+row fs_change, met on the schematic: 1.96872e-05 LSB (at most 0.1) at ff_hot vdd=1.7
 row fs_error, met on the schematic: 0.01027095 % (at most 0.3) at ff_hot vdd=1.7
-row fs_change_stretch, met on the schematic: 0 LSB (at most 0.02) at ff_hot vdd=1.7
+row fs_change_stretch, met on the schematic: 1.96872e-05 LSB (at most 0.02) at ff_hot vdd=1.7
 ```
 
 ## fullscale-ff_hot (exit 0)
 
+Run with `signoff sim signoff/shirova.toml fullscale --corner ff_hot`.
+
 ```
-fullscale ff_hot: fs_error_pct=0.0066357, sum_v=0.37548, vcas_v=0.90298, ref_drain_v=0.38154, unit_drain_v=0.37285, drain_offset_mv=-8.6909, i_max=0.00025498, i_min=0.00025498, i_low=0.00025498, i_high=0.00025498, vcas_low=0.91046, vcas_high=0.89694, fs_change_lsb=0.0001, rout_mohm=10000, stage3_margin_low_v=0.98954, stage3_margin_high_v=1.0031, dump_minus_sum_254_v=0.15872, dump_minus_sum_128_v=0.043852, dump_minus_sum_0_v=0.0098838
-row fs_change, met on the schematic: 0.0001 LSB (at most 0.1) at ff_hot
-row fs_error, met on the schematic: 0.006635679 % (at most 0.3) at ff_hot
-row fs_change_stretch, met on the schematic: 0.0001 LSB (at most 0.02) at ff_hot
+fullscale ff_hot: fs_error_pct=0.0066357, fs_error_signed_pct=-0.0066357, sum_v=0.37548, vcas_v=0.90298, ref_drain_v=0.38154, unit_drain_v=0.37285, drain_offset_mv=-8.6909, stage3_margin_low_v=0.98954, stage3_margin_high_v=1.0031, dump_minus_sum_254_v=0.15872, dump_minus_sum_128_v=0.043852, dump_minus_sum_0_v=0.0098838, fs_change_lsb=0.00017213, fs_change_below_resolution=0, fs_resolution_lsb=5.9202e-08, rout_mohm=5809.6, rout_is_lower_bound=0
+row fs_change, met on the schematic: 0.000172129 LSB (at most 0.1) at ff_hot
+row fs_error, met on the schematic: 0.006635689 % (at most 0.3) at ff_hot
+row fs_change_stretch, met on the schematic: 0.000172129 LSB (at most 0.02) at ff_hot
 ```
 
 ## fullscale-ss_cold-temp_125 (exit 0)
 
+Run with `signoff sim signoff/shirova.toml fullscale --corner ss_cold --at temp=125`.
+
 ```
-fullscale ss_cold temp=125.0: fs_error_pct=0.03091, sum_v=0.42428, vcas_v=1.009, ref_drain_v=0.42578, unit_drain_v=0.4204, drain_offset_mv=-5.3737, i_max=0.00025508, i_min=0.00025508, i_low=0.00025508, i_high=0.00025508, vcas_low=1.0168, vcas_high=1.005, fs_change_lsb=0, rout_mohm=8e+11, stage3_margin_low_v=0.6832, stage3_margin_high_v=0.69496, dump_minus_sum_254_v=0.15254, dump_minus_sum_128_v=0.03839, dump_minus_sum_0_v=0.0042044
-row fs_change, met on the schematic: 0 LSB (at most 0.1) at ss_cold temp=125.0
+fullscale ss_cold temp=125.0: fs_error_pct=0.03091, fs_error_signed_pct=0.03091, sum_v=0.42428, vcas_v=1.009, ref_drain_v=0.42578, unit_drain_v=0.4204, drain_offset_mv=-5.3737, stage3_margin_low_v=0.68321, stage3_margin_high_v=0.69496, dump_minus_sum_254_v=0.15254, dump_minus_sum_128_v=0.03839, dump_minus_sum_0_v=0.0042044, fs_change_lsb=1.6683e-05, fs_change_below_resolution=0, fs_resolution_lsb=4.5741e-08, rout_mohm=47953, rout_is_lower_bound=0
+row fs_change, met on the schematic: 1.66831e-05 LSB (at most 0.1) at ss_cold temp=125.0
 row fs_error, met on the schematic: 0.03090997 % (at most 0.3) at ss_cold temp=125.0
-row fs_change_stretch, met on the schematic: 0 LSB (at most 0.02) at ss_cold temp=125.0
+row fs_change_stretch, met on the schematic: 1.66831e-05 LSB (at most 0.02) at ss_cold temp=125.0
 ```
 
 ## fullscale-ss_cold-vdd_1_9 (exit 0)
 
+Run with `signoff sim signoff/shirova.toml fullscale --corner ss_cold --at vdd=1.9`.
+
 ```
-fullscale ss_cold vdd=1.9: fs_error_pct=0.04419, sum_v=0.5355, vcas_v=1.229, ref_drain_v=0.53382, unit_drain_v=0.53304, drain_offset_mv=-0.77977, i_max=0.00025511, i_min=0.00025511, i_low=0.00025511, i_high=0.00025511, vcas_low=1.2353, vcas_high=1.2205, fs_change_lsb=0, rout_mohm=1e+12, stage3_margin_low_v=0.66469, stage3_margin_high_v=0.67954, dump_minus_sum_254_v=0.1056, dump_minus_sum_128_v=0.025488, dump_minus_sum_0_v=0.00055779
-row fs_change, met on the schematic: 0 LSB (at most 0.1) at ss_cold vdd=1.9
+fullscale ss_cold vdd=1.9: fs_error_pct=0.04419, fs_error_signed_pct=0.04419, sum_v=0.5355, vcas_v=1.229, ref_drain_v=0.53382, unit_drain_v=0.53304, drain_offset_mv=-0.77977, stage3_margin_low_v=0.66469, stage3_margin_high_v=0.67954, dump_minus_sum_254_v=0.1056, dump_minus_sum_128_v=0.025488, dump_minus_sum_0_v=0.00055779, fs_change_lsb=2.6828e-05, fs_change_below_resolution=0, fs_resolution_lsb=2.7978e-08, rout_mohm=37275, rout_is_lower_bound=0
+row fs_change, met on the schematic: 2.68276e-05 LSB (at most 0.1) at ss_cold vdd=1.9
 row fs_error, met on the schematic: 0.04419034 % (at most 0.3) at ss_cold vdd=1.9
-row fs_change_stretch, met on the schematic: 0 LSB (at most 0.02) at ss_cold vdd=1.9
+row fs_change_stretch, met on the schematic: 2.68276e-05 LSB (at most 0.02) at ss_cold vdd=1.9
 ```
 
 ## fullscale-ss_cold (exit 0)
 
+Run with `signoff sim signoff/shirova.toml fullscale --corner ss_cold`.
+
 ```
-fullscale ss_cold: fs_error_pct=0.068668, sum_v=0.53751, vcas_v=1.2327, ref_drain_v=0.53122, unit_drain_v=0.53387, drain_offset_mv=2.6467, i_max=0.00025518, i_min=0.00025518, i_low=0.00025518, i_high=0.00025518, vcas_low=1.2382, vcas_high=1.2252, fs_change_lsb=0, rout_mohm=8e+11, stage3_margin_low_v=0.46178, stage3_margin_high_v=0.47479, dump_minus_sum_254_v=0.10086, dump_minus_sum_128_v=0.02081, dump_minus_sum_0_v=-0.00409
-row fs_change, met on the schematic: 0 LSB (at most 0.1) at ss_cold
-row fs_error, met on the schematic: 0.06866787 % (at most 0.3) at ss_cold
-row fs_change_stretch, met on the schematic: 0 LSB (at most 0.02) at ss_cold
+fullscale ss_cold: fs_error_pct=0.068668, fs_error_signed_pct=0.068668, sum_v=0.53751, vcas_v=1.2327, ref_drain_v=0.53122, unit_drain_v=0.53387, drain_offset_mv=2.6467, stage3_margin_low_v=0.46178, stage3_margin_high_v=0.47479, dump_minus_sum_254_v=0.10086, dump_minus_sum_128_v=0.02081, dump_minus_sum_0_v=-0.00409, fs_change_lsb=1.1019e-05, fs_change_below_resolution=0, fs_resolution_lsb=1.4311e-07, rout_mohm=72604, rout_is_lower_bound=0
+row fs_change, met on the schematic: 1.10187e-05 LSB (at most 0.1) at ss_cold
+row fs_error, met on the schematic: 0.06866786 % (at most 0.3) at ss_cold
+row fs_change_stretch, met on the schematic: 1.10187e-05 LSB (at most 0.02) at ss_cold
+```
+
+## fullscale-tt-rleak_1e9 (exit 0)
+
+Run with `signoff sim signoff/shirova.toml fullscale --corner tt --at rleak=1e9`.
+
+```
+fullscale tt rleak=1000000000.0: fs_error_pct=0.035629, fs_error_signed_pct=0.035629, sum_v=0.46502, vcas_v=1.0822, ref_drain_v=0.46449, unit_drain_v=0.4624, drain_offset_mv=-2.0891, stage3_margin_low_v=0.71034, stage3_margin_high_v=0.72312, dump_minus_sum_254_v=0.1228, dump_minus_sum_128_v=0.030421, dump_minus_sum_0_v=0.0020984, fs_change_lsb=0.00091568, fs_change_below_resolution=0, fs_resolution_lsb=7.9492e-08, rout_mohm=982.87, rout_is_lower_bound=0
+row fs_change, met on the schematic: 0.000915683 LSB (at most 0.1) at tt rleak=1000000000.0
+row fs_error, met on the schematic: 0.035629 % (at most 0.3) at tt rleak=1000000000.0
+row fs_change_stretch, met on the schematic: 0.000915683 LSB (at most 0.02) at tt rleak=1000000000.0
 ```
 
 ## fullscale-tt (exit 0)
 
+Run with `signoff sim signoff/shirova.toml fullscale --corner tt`.
+
 ```
-fullscale tt: fs_error_pct=0.035158, sum_v=0.46502, vcas_v=1.0822, ref_drain_v=0.46449, unit_drain_v=0.4624, drain_offset_mv=-2.0891, i_max=0.00025509, i_min=0.00025509, i_low=0.00025509, i_high=0.00025509, vcas_low=1.0897, vcas_high=1.0769, fs_change_lsb=0.0001, rout_mohm=9000, stage3_margin_low_v=0.71034, stage3_margin_high_v=0.72312, dump_minus_sum_254_v=0.1228, dump_minus_sum_128_v=0.030421, dump_minus_sum_0_v=0.0020984
-row fs_change, met on the schematic: 0.0001 LSB (at most 0.1) at tt
+fullscale tt: fs_error_pct=0.035158, fs_error_signed_pct=0.035158, sum_v=0.46502, vcas_v=1.0822, ref_drain_v=0.46449, unit_drain_v=0.4624, drain_offset_mv=-2.0891, stage3_margin_low_v=0.71034, stage3_margin_high_v=0.72312, dump_minus_sum_254_v=0.1228, dump_minus_sum_128_v=0.030421, dump_minus_sum_0_v=0.0020984, fs_change_lsb=1.5683e-05, fs_change_below_resolution=0, fs_resolution_lsb=7.9492e-08, rout_mohm=57386, rout_is_lower_bound=0
+row fs_change, met on the schematic: 1.56834e-05 LSB (at most 0.1) at tt
 row fs_error, met on the schematic: 0.03515841 % (at most 0.3) at tt
-row fs_change_stretch, met on the schematic: 0.0001 LSB (at most 0.02) at tt
+row fs_change_stretch, met on the schematic: 1.56834e-05 LSB (at most 0.02) at tt
 ```
 
-## powerup-ff_hot-iref_on_0 (exit 0)
+## powerup-ff_hot-iref_lead_-6e-6 (exit 0)
+
+Run with `signoff sim signoff/shirova.toml powerup --corner ff_hot --at iref_lead=-6e-6`.
 
 ```
-powerup ff_hot iref_on=0.0: powerup_us=3.99, final_ua=254.98
+powerup ff_hot iref_lead=-6e-06: vdd_at_iref_v=1.9, pin_at_vdd_0v1_v=0.00051765, powerup_us=12.578, final_ua=254.98
 ```
 
-## powerup-ff_hot-iref_on_6e-6 (exit 0)
+## powerup-ff_hot-iref_lead_25e-6 (exit 0)
+
+Run with `signoff sim signoff/shirova.toml powerup --corner ff_hot --at iref_lead=25e-6`.
 
 ```
-powerup ff_hot iref_on=6e-06: powerup_us=12.578, final_ua=254.98
+powerup ff_hot iref_lead=2.5e-05: vdd_at_iref_v=0, pin_at_vdd_0v1_v=1.9, powerup_us=3.516, final_ua=254.98
 ```
 
-## powerup-ss_cold-iref_on_0 (exit 0)
+## powerup-ss_cold-iref_lead_-6e-6 (exit 0)
+
+Run with `signoff sim signoff/shirova.toml powerup --corner ss_cold --at iref_lead=-6e-6`.
 
 ```
-powerup ss_cold iref_on=0.0: powerup_us=5.678, final_ua=255.18
+powerup ss_cold iref_lead=-6e-06: vdd_at_iref_v=1.7, pin_at_vdd_0v1_v=7.038e-05, powerup_us=11.667, final_ua=255.18
 ```
 
-## powerup-ss_cold-iref_on_6e-6 (exit 0)
+## powerup-ss_cold-iref_lead_25e-6 (exit 0)
+
+Run with `signoff sim signoff/shirova.toml powerup --corner ss_cold --at iref_lead=25e-6`.
 
 ```
-powerup ss_cold iref_on=6e-06: powerup_us=11.667, final_ua=255.18
+powerup ss_cold iref_lead=2.5e-05: vdd_at_iref_v=0, pin_at_vdd_0v1_v=1.7, powerup_us=2.444, final_ua=255.18
+```
+
+## powerup-tt-iref_lead_-6e-6 (exit 0)
+
+Run with `signoff sim signoff/shirova.toml powerup --corner tt --at iref_lead=-6e-6`.
+
+```
+powerup tt iref_lead=-6e-06: vdd_at_iref_v=1.8, pin_at_vdd_0v1_v=0.00015656, powerup_us=12.043, final_ua=255.09
+```
+
+## powerup-tt-iref_lead_25e-6 (exit 0)
+
+Run with `signoff sim signoff/shirova.toml powerup --corner tt --at iref_lead=25e-6`.
+
+```
+powerup tt iref_lead=2.5e-05: vdd_at_iref_v=0, pin_at_vdd_0v1_v=1.8, powerup_us=2.838, final_ua=255.09
+```
+
+## reference_switch_copy_removed-fullscale-ff_hot (exit 0)
+
+Run with `signoff sim signoff/shirova.toml fullscale --corner ff_hot` in a copy of the project with `tests/faults/reference_switch_copy_removed.patch` applied and `make netlist` rerun.
+
+```
+fullscale ff_hot: fs_error_pct=0.019342, fs_error_signed_pct=-0.019342, sum_v=0.37547, vcas_v=0.90296, ref_drain_v=0.384, unit_drain_v=0.37284, drain_offset_mv=-11.158, stage3_margin_low_v=0.98955, stage3_margin_high_v=1.0031, dump_minus_sum_254_v=0.15872, dump_minus_sum_128_v=0.043852, dump_minus_sum_0_v=0.0098843, fs_change_lsb=0.00017212, fs_change_below_resolution=0, fs_resolution_lsb=5.862e-08, rout_mohm=5809.8, rout_is_lower_bound=0
+row fs_change, met on the schematic: 0.000172124 LSB (at most 0.1) at ff_hot
+row fs_error, met on the schematic: 0.01934238 % (at most 0.3) at ff_hot
+row fs_change_stretch, met on the schematic: 0.000172124 LSB (at most 0.02) at ff_hot
+```
+
+## reference_switch_copy_removed-fullscale-ss_cold (exit 0)
+
+Run with `signoff sim signoff/shirova.toml fullscale --corner ss_cold` in a copy of the project with `tests/faults/reference_switch_copy_removed.patch` applied and `make netlist` rerun.
+
+```
+fullscale ss_cold: fs_error_pct=0.041511, fs_error_signed_pct=0.041511, sum_v=0.5375, vcas_v=1.2327, ref_drain_v=0.535, unit_drain_v=0.53386, drain_offset_mv=-1.1384, stage3_margin_low_v=0.4618, stage3_margin_high_v=0.47481, dump_minus_sum_254_v=0.10086, dump_minus_sum_128_v=0.020809, dump_minus_sum_0_v=-0.0040892, fs_change_lsb=1.0984e-05, fs_change_below_resolution=0, fs_resolution_lsb=1.609e-07, rout_mohm=72833, rout_is_lower_bound=0
+row fs_change, met on the schematic: 1.0984e-05 LSB (at most 0.1) at ss_cold
+row fs_error, met on the schematic: 0.04151113 % (at most 0.3) at ss_cold
+row fs_change_stretch, met on the schematic: 1.0984e-05 LSB (at most 0.02) at ss_cold
+```
+
+## reference_switch_copy_removed-fullscale-tt (exit 0)
+
+Run with `signoff sim signoff/shirova.toml fullscale --corner tt` in a copy of the project with `tests/faults/reference_switch_copy_removed.patch` applied and `make netlist` rerun.
+
+```
+fullscale tt: fs_error_pct=0.018787, fs_error_signed_pct=0.018787, sum_v=0.46502, vcas_v=1.0822, ref_drain_v=0.46719, unit_drain_v=0.4624, drain_offset_mv=-4.7972, stage3_margin_low_v=0.71035, stage3_margin_high_v=0.72314, dump_minus_sum_254_v=0.1228, dump_minus_sum_128_v=0.030421, dump_minus_sum_0_v=0.0020989, fs_change_lsb=1.5656e-05, fs_change_below_resolution=0, fs_resolution_lsb=6.6724e-08, rout_mohm=57487, rout_is_lower_bound=0
+row fs_change, met on the schematic: 1.56558e-05 LSB (at most 0.1) at tt
+row fs_error, met on the schematic: 0.01878748 % (at most 0.3) at tt
+row fs_change_stretch, met on the schematic: 1.56558e-05 LSB (at most 0.02) at tt
 ```
 
