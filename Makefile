@@ -2,7 +2,7 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := shirova_core shirova_park shirova_array shirova_driver shirova_dump
+CELLS := shirova_core shirova_park shirova_array shirova_driver shirova_dump shirova_unit
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlist logic logic-test flow test dac-tt signoff records clean
@@ -10,7 +10,7 @@ all: netlist logic
 
 STIMULI := benches/step_codes.inc benches/supply_codes.inc benches/dac_codes.inc benches/exits_codes.inc
 
-netlist: $(NETLISTS) benches/lines.inc benches/lines_swept.inc $(STIMULI)
+netlist: $(NETLISTS) benches/lines.inc benches/lines_swept.inc benches/unit_cells.inc $(STIMULI)
 
 benches/%_codes.inc: benches/gen_codes.py benches/sequences.py
 	cd benches && python3 gen_codes.py $* > $*_codes.inc.tmp && mv $*_codes.inc.tmp $*_codes.inc
@@ -21,8 +21,14 @@ benches/lines.inc: benches/gen_lines.py
 benches/lines_swept.inc: benches/gen_lines.py
 	python3 $< swept > $@.tmp && mv $@.tmp $@
 
+benches/unit_cells.inc: benches/gen_units.py
+	python3 $< > $@.tmp && mv $@.tmp $@
+
 cells/shirova_array.sch: cells/gen_array.py
 	python3 cells/gen_array.py > $@.tmp && mv $@.tmp $@
+
+cells/shirova_unit.sch: cells/gen_array.py
+	python3 cells/gen_array.py unit > $@.tmp && mv $@.tmp $@
 
 # top_is_subckt makes xschem write the cell as a .subckt that decks can include
 build/xschem/%.spice: cells/%.sch
