@@ -5,8 +5,8 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := shirova_core shirova_park shirova_array shirova_driver shirova_dump
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist logic logic-test flow test dac-tt signoff records clean
-all: netlist logic
+.PHONY: all netlist logic layout logic-test flow test dac-tt signoff records clean
+all: netlist logic layout
 
 STIMULI := benches/step_codes.inc benches/supply_codes.inc benches/dac_codes.inc benches/exits_codes.inc
 
@@ -30,6 +30,12 @@ build/xschem/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem -N $*.raw.spice $<
 	sed -e '/^\.end$$/d' build/xschem/$*.raw.spice > $@
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; exit 1; }
+
+# Core layout from the kit's device generators; GDS and Magic views stay in build/
+layout: build/layout/shirova_core.gds
+
+build/layout/shirova_core.gds: layout/shirova_core.py
+	python3 layout/shirova_core.py --out build/layout
 
 # Logic: register for d_cosim, its testbench and the stock OpenROAD flow
 logic: build/logic/shirova_logic.vvp

@@ -16,16 +16,18 @@ C {devices/iopin.sym} 0 -390 0 0 {name=p8 lab=VBN}
 T {VCAS and VCASG are joined one level up. The loop bench breaks the gain loop between them.} 60 -350 0 0 0.2 0.2 {}
 C {devices/iopin.sym} 0 -360 0 0 {name=p9 lab=VCAS}
 C {devices/iopin.sym} 0 -330 0 0 {name=p10 lab=VCASG}
-C {sky130_fd_pr/res_generic_m1.sym} 200 -200 0 0 {name=R_vgu
+C {sky130_fd_pr/res_generic_m4.sym} 200 -200 0 0 {name=RJOIN
 W=1
-L=20
-model=res_generic_m1
+L=1
+model=res_generic_m4
 mult=1}
 C {devices/lab_pin.sym} 200 -170 0 1 {name=l1 lab=IREF}
 C {devices/lab_pin.sym} 200 -230 0 1 {name=l2 lab=VGU}
-T {R_vgu stands in for the wire from
-the reference diode node to the
-gate line of the array.} 120 -100 0 0 0.2 0.2 {}
+T {IREF and VGU are one metal4 wire.
+RJOIN is one square of it (W = L = 1)
+under the kit's resistor marker, so
+the pin and the array's gate line
+keep their own names.} 120 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 680 -200 0 0 {name=R1
 L=6
 W=8
