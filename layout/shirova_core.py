@@ -25,9 +25,9 @@ UNIT = 0.005  # Magic internal unit in um
 PLACEMENT = [
     # reference mirror R1..R8, two rows of four between dummies, with the switch copy RS beside it
     ("REF_LOW", "nfet_01v8", 8, 6, "B", 3.0, "VSSC VSSC RD VSSC RD VSSC VSSC",
-     "VSSC VGU VGU VGU VGU VSSC", dict(straps="centers", side="right", bars={"VSSC": 4.0})),
+     "VSSC VGU VGU VGU VGU VSSC", dict(straps="centers", side="right", bars={"VSSC": 6.0})),
     ("REF_HIGH", "nfet_01v8", 8, 6, "B", 3.0, "VSSC VSSC RD VSSC RD VSSC VSSC",
-     "VSSC VGU VGU VGU VGU VSSC", dict(above="REF_LOW", bars={"VSSC": 4.0})),
+     "VSSC VGU VGU VGU VGU VSSC", dict(above="REF_LOW", bars={"VSSC": 6.0})),
     ("RS", "nfet_01v8", 4, 0.15, "B", 47.0, "RSW RD", "VDD", dict(straps=[-0.35, 0.35])),
     # reference cascode RC in four quarters around the replica cascode RPC (same density)
     ("RC_1", "nfet_01v8_lvt", 2, 0.5, "B", 51.5, "IREF RSW", "VCASR", {}),
@@ -72,13 +72,13 @@ BAND_CLEARANCE = 1.0
 SPACING = {"m2": 0.14, "m3": 0.3}
 
 
-# Kit values for the strap figure: sheet and via resistance at the high resistor corner, from the
-# SKY130 continuous models' resistor parameters (parameters_res_high, corner_factor 1), and via
-# cut size, spacing and border from the sky130A Magic technology's cifoutput squares rules.
-RESISTOR_PARAMETERS = PDK_ROOT / "sky130A/libs.tech/combined/continuous/parameters_res_high.spice"
-SHEET_NAMES = {"m1": "sw_sky130_fd_pr__res_generic_m1_rs", "m2": "sw_sky130_fd_pr__res_generic_m2_rs",
-               "m3": "sw_sky130_fd_pr__res_generic_m3_rs", "m4": "sw_sky130_fd_pr__res_generic_m4_rs"}
-VIA_NAMES = {"via1": "sw_rcvia", "via2": "sw_rcvia2", "via3": "sw_rcvia3"}
+# Kit values for the strap figure. Metal and via resistance are taken at the high resistor corner
+# (corner_factor 1) and at 125 C, with the models' width bias, so the one figure is the worst case of
+# every corner. Via cut size, spacing and border follow the sky130A Magic technology's squares rules.
+KIT_MODELS = PDK_ROOT / "sky130A/libs.tech/combined/continuous"
+HOT = 125.0
+METALS = ("m1", "m2", "m3", "m4")
+VIAS = {"via1": ("sw_rcvia", "rvia"), "via2": ("sw_rcvia2", "rvia2"), "via3": ("sw_rcvia3", "rvia3")}
 CUT_RULES = {"via1": (0.15, 0.17, 0.055), "via2": (0.2, 0.2, 0.04), "via3": (0.2, 0.2, 0.06)}
 
 
@@ -90,22 +90,53 @@ class LayoutError(Exception):
     pass
 
 
-def read_kit_resistance(path):
-    """Sheet resistance (Ohm/sq) per metal and resistance per via cut (Ohm), base plus corner step."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise LayoutError(f"cannot read the kit's resistor parameters: {error}") from None
-    values = {}
-    for key, name in {**SHEET_NAMES, **VIA_NAMES}.items():
-        match = re.search(rf"^\.param\s+{name}\s*=\s*\{{\s*([-+0-9.eE]+)\s*\+\s*corner_factor\s*\*\s*([-+0-9.eE]+)\s*\}}",
-                          text, re.MULTILINE)
+def read_kit_resistance(parameters, models, temperature=HOT):
+    """Per metal its sheet resistance (Ohm/sq) and narrowing per side (um); per via one cut's resistance."""
+    texts = []
+    for path in (parameters, models):
+        try:
+            texts.append(Path(path).read_text())
+        except OSError as error:
+            raise LayoutError(f"cannot read the kit's resistor models: {error}") from None
+    parameters_text, models_text = texts
+    number = r"([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)"
+
+    def cornered(name):
+        match = re.search(rf"^\.param\s+{name}\s*=\s*\{{\s*{number}\s*\+\s*corner_factor\s*\*\s*{number}\s*\}}",
+                          parameters_text, re.MULTILINE)
         if not match:
-            raise LayoutError(f"{name} is missing or unreadable in {path}")
-        values[key] = float(match.group(1)) + float(match.group(2))
-        if not 0 < values[key] < 100:
-            raise LayoutError(f"{name} = {values[key]} is not a plausible resistance")
-    return values
+            raise LayoutError(f"{name} is missing or unreadable in {parameters}")
+        return float(match.group(1)) + float(match.group(2))
+
+    def model(pattern, name):
+        match = re.search(pattern.format(name=name, number=number), models_text, re.MULTILINE)
+        if not match:
+            raise LayoutError(f"{name} is missing or unreadable in {models}")
+        return float(match.group(1))
+
+    reference = model(r"^\.model\s+{name}\s+r\s.*\btref\s*=\s*{number}", "sky130_fd_pr__res_generic_m1")
+    rise = temperature - reference
+
+    def heated(value, tc_name):
+        tc1 = model(r"^\.param\s+tc1{name}\s*=\s*{number}", tc_name)
+        tc2 = model(r"^\.param\s+tc2{name}\s*=\s*{number}", tc_name)
+        return value * (1 + tc1 * rise + tc2 * rise ** 2)
+
+    kit = {}
+    for layer in METALS:
+        device = f"sky130_fd_pr__res_generic_{layer}"
+        sheet = heated(cornered(f"sw_{device}_rs"), device)
+        # the model's dw, -sw_dw/2 - dw/2 in metres, comes off each side
+        bias = model(r"^\+\s*{name}\s*=\s*{number}u", f"{layer}_dw")
+        narrowing = -cornered(f"sw_{layer}_dw") * 1e6 / 2 - bias / 2
+        if not 0 < sheet < 1 or not -0.2 < narrowing < 0.2:
+            raise LayoutError(f"{layer}: {sheet} Ohm/sq and {narrowing} um narrowing are not plausible")
+        kit[layer] = (sheet, narrowing)
+    for layer, (name, tc_name) in VIAS.items():
+        kit[layer] = heated(cornered(name), tc_name)
+        if not 0 < kit[layer] < 100:
+            raise LayoutError(f"{name} = {kit[layer]} Ohm is not plausible")
+    return kit
 
 
 def cuts(layer, width, height):
@@ -121,23 +152,25 @@ def cuts(layer, width, height):
 
 
 def series_resistance(kit, path):
-    """Resistance of stages in series, each a number of equal elements in parallel.
+    """Rise of the worst source over the far end of a path, per ampere of the whole reference current.
 
-    A stage is ("m1", length, width, parallel) for a wire or ("via1", cuts, parallel) for a via.
+    A stage is ("m1", length, width, share) for a wire or ("via1", cuts, share) for a via, where share
+    is the part of the reference current that the stage's worst element carries.
     """
     total = 0.0
     for stage in path:
         layer = stage[0]
-        if layer in SHEET_NAMES:
-            _, length, width, parallel = stage
-            if length < 0 or width <= 0 or parallel < 1:
+        if layer in METALS:
+            _, length, width, share = stage
+            sheet, narrowing = kit[layer]
+            if length < 0 or width - 2 * narrowing <= 0 or not 0 < share <= 1:
                 raise LayoutError(f"bad wire stage {stage}")
-            total += kit[layer] * length / width / parallel
-        elif layer in VIA_NAMES:
-            _, count, parallel = stage
-            if count < 1 or parallel < 1:
+            total += sheet * length / (width - 2 * narrowing) * share
+        elif layer in VIAS:
+            _, count, share = stage
+            if count < 1 or not 0 < share <= 1:
                 raise LayoutError(f"bad via stage {stage}")
-            total += kit[layer] / count / parallel
+            total += kit[layer] / count * share
         else:
             raise LayoutError(f"unknown layer in stage {stage}")
     return total
@@ -424,12 +457,20 @@ def wire_device(drawing, device, geometry):
         for x in xs:
             drawing.add("via2", Box(x - width / 2, y1, x + width / 2, y2), net)
             straps.append((net, x, (y1 + y2) / 2, width))
-        # far end of a source stripe from its bar, the longest run in metal1
+        # source fingers per stripe, and the far end of a stripe from its bar, the longest run in metal1
+        sources = {}
+        for k, gate in enumerate(device.gates):
+            left, right = device.stripes[k], device.stripes[k + 1]
+            if gate != net and (left == net) != (right == net):
+                x = stripes[k if left == net else k + 1].cx
+                sources[x] = sources.get(x, 0) + 1
         uncovered = max(diffusion.y2 - y2, y1 - diffusion.y1)
-        stages[net] = {"stripes": len(own), "stripe_run": uncovered, "via1": cuts("via1", 0.26, y2 - y1),
+        stages[net] = {"sources": sources, "stripe_run": uncovered, "finger_width": diffusion.y2 - diffusion.y1,
+                       "stripe_width": min(stripes[k].x2 - stripes[k].x1 for k in own),
+                       "via1": cuts("via1", 0.26, y2 - y1), "bar_height": y2 - y1,
                        "bar_run": max(min(abs(stripes[k].cx - x) for x in xs) for k in own),
-                       "bar_height": y2 - y1, "via2": cuts("via2", width, y2 - y1), "straps": len(xs),
-                       "strap_width": width, "top": y2 if device.upward else y1}
+                       "via2": cuts("via2", width, y2 - y1), "straps": xs, "strap_width": width,
+                       "top": y2 if device.upward else y1}
     return straps, stages
 
 
@@ -437,7 +478,7 @@ def build(out, straps_only=False):
     out.mkdir(parents=True, exist_ok=True)
     for stale in [*out.glob("*.mag"), *out.glob("*.gds")]:
         stale.unlink()
-    kit = read_kit_resistance(RESISTOR_PARAMETERS)
+    kit = read_kit_resistance(KIT_MODELS / "parameters_res_high.spice", KIT_MODELS / "models_resistors.spice")
     devices = [Device(name, model, w, l, row, x, stripes.split(), gates.split(), options)
                for name, model, w, l, row, x, stripes, gates, options in PLACEMENT]
     cells = generate_devices(devices, out)
@@ -539,7 +580,7 @@ def build(out, straps_only=False):
         drawing.labels.append((net, Box(0, y1, 1.0, y2), index + 1))
     drawing.check()
 
-    figures = strap_figures(kit, vssc_stages, rail_y, strap_list, devices)
+    figures = strap_figures(kit, vssc_stages, rail_y["VSSC"])
     if straps_only:
         return figures, None
     script = write_top(drawing, devices, miller, out)
@@ -548,26 +589,45 @@ def build(out, straps_only=False):
     return figures, size
 
 
-def strap_figures(kit, vssc_stages, rail_y, strap_list, devices):
-    """Reference source strap and VSSC line resistance from the drawn shapes."""
-    if not vssc_stages:
+def strap_loads(stage):
+    """Source fingers on each strap, each stripe's fingers going to its nearest straps."""
+    load = {x: 0.0 for x in stage["straps"]}
+    for x, fingers in stage["sources"].items():
+        nearest = min(abs(x - strap) for strap in load)
+        ties = [strap for strap in load if abs(x - strap) - nearest < 1e-6]
+        for strap in ties:
+            load[strap] += fingers / len(ties)
+    return load
+
+
+def strap_figures(kit, stages, rail):
+    """Reference source strap and VSSC line, as the rise of the worst reference source per ampere."""
+    fingers = sum(count for stage in stages for count in stage["sources"].values())
+    if not fingers:
         raise LayoutError("no reference source reaches VSSC")
-    rail_bottom, rail_top = rail_y["VSSC"]
-    path = []
-    parallel_stripes = sum(s["stripes"] for s in vssc_stages)
-    path.append(("m1", max(s["stripe_run"] for s in vssc_stages), 0.23, parallel_stripes))
-    path.append(("via1", min(s["via1"] for s in vssc_stages), parallel_stripes))
-    path.append(("m2", max(s["bar_run"] for s in vssc_stages), min(s["bar_height"] for s in vssc_stages), 1))
-    straps = sum(s["straps"] for s in vssc_stages)
-    path.append(("via2", min(s["via2"] for s in vssc_stages), straps))
-    length = max(rail_bottom - s["top"] for s in vssc_stages)
-    width = min(s["strap_width"] for s in vssc_stages)
-    path.append(("m3", length, width, straps))
-    path.append(("via3", cuts("via3", width, rail_top - rail_bottom), straps))
-    strap = series_resistance(kit, path)
-    farthest = max(x for net, x, _, _ in strap_list if net == "VSSC")
-    line = series_resistance(kit, [("m4", farthest, rail_top - rail_bottom, 1)])
-    return {"reference_strap_ohm": strap, "vssc_line_ohm": line, "reference_return_ohm": strap + line}
+    loads = [strap_loads(stage) for stage in stages]
+    stripe = max(count for stage in stages for count in stage["sources"].values()) / fingers
+    strap = max(max(load.values()) for load in loads) / fingers
+
+    # only what enters a stripe beyond the end of its bar runs along the stripe, at most the whole run
+    beyond = max(stage["stripe_run"] / stage["finger_width"] for stage in stages)
+    rail_bottom, rail_top = rail
+    width = min(stage["strap_width"] for stage in stages)
+    path = [("m1", max(stage["stripe_run"] for stage in stages), min(stage["stripe_width"] for stage in stages),
+             stripe * beyond),
+            ("via1", min(stage["via1"] for stage in stages), stripe),
+            ("m2", max(stage["bar_run"] for stage in stages), min(stage["bar_height"] for stage in stages), strap),
+            ("via2", min(stage["via2"] for stage in stages), strap),
+            ("m3", max(rail_bottom - stage["top"] for stage in stages), width, strap),
+            ("via3", cuts("via3", width, rail_top - rail_bottom), strap)]
+    source_strap = series_resistance(kit, path)
+
+    # The line is fed from the port at the core's left edge. Each strap draws its own share, so the far
+    # end rises by the sum of share times distance.
+    line = sum(series_resistance(kit, [("m4", x, rail_top - rail_bottom, count / fingers)])
+               for load in loads for x, count in load.items() if count)
+    return {"reference_fingers": fingers, "reference_strap_ohm": source_strap, "vssc_line_ohm": line,
+            "reference_return_ohm": source_strap + line}
 
 
 def write_top(drawing, devices, miller, out):
@@ -597,20 +657,47 @@ def write_top(drawing, devices, miller, out):
     return script
 
 
+def reference_devices(path, net="VSSC"):
+    """Transistors of shirova_core in a netlist with exactly one of drain and source on the net."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise LayoutError(f"cannot read the netlist: {error}") from None
+    body = re.search(r"^\.subckt\s+shirova_core\b(.*?)^\.ends", text.replace("\n+", " "), re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not body:
+        raise LayoutError(f"no shirova_core in {path}")
+    count = 0
+    for line in body.group(1).splitlines():
+        words = line.split()
+        if len(words) < 6 or words[0][0] not in "XxMm" or "fet" not in words[5]:
+            continue
+        drain, gate, source = (word.upper() for word in words[1:4])
+        if gate != net and (drain == net) != (source == net):
+            multiplier = re.search(r"\bm\s*=\s*(\d+)", line)
+            count += int(multiplier.group(1)) if multiplier else 1
+    return count
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default=str(ROOT / "build/layout"))
     parser.add_argument("--straps", action="store_true", help="print the strap resistance only")
+    parser.add_argument("--netlist", help="extracted core whose reference devices the straps must serve")
     args = parser.parse_args(argv)
     try:
         figures, size = build(Path(args.out).resolve(), args.straps)
+        if args.netlist:
+            extracted = reference_devices(args.netlist)
+            if extracted != figures["reference_fingers"]:
+                raise LayoutError(f"the straps serve {figures['reference_fingers']} reference fingers, "
+                                  f"the netlist has {extracted}")
     except LayoutError as error:
         print(f"layout: {error}", file=sys.stderr)
         return 1
     if size:
         print(f"core_size_um = {size[0]:.2f} x {size[1]:.2f}")
     for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
+        print(f"{name} = {value:.4g}" if name == "reference_fingers" else f"{name} = {value:.4f}")
     return 0
 
 
