@@ -1,11 +1,12 @@
 # Shirova build: cell netlists, logic for d_cosim, tests and sign-off
 
 PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := shirova_core shirova_park shirova_array shirova_driver shirova_dump
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist logic layout logic-test flow test dac-tt signoff records clean
+.PHONY: all netlist logic layout picture logic-test flow test dac-tt signoff records clean
 all: netlist logic layout
 
 STIMULI := benches/step_codes.inc benches/supply_codes.inc benches/dac_codes.inc benches/exits_codes.inc
@@ -36,6 +37,10 @@ layout: build/layout/shirova_core.gds
 
 build/layout/shirova_core.gds: layout/shirova_core.py
 	python3 layout/shirova_core.py --out build/layout
+
+# The core's picture in doc/ is committed, so it is made on request only
+picture: build/layout/shirova_core.gds
+	$(PYTHON_EXE) layout/picture.py build/layout/shirova_core.gds doc/shirova_core.png
 
 # Logic: register for d_cosim, its testbench and the stock OpenROAD flow
 logic: build/logic/shirova_logic.vvp

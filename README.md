@@ -34,7 +34,7 @@ the way in `doc/failures.md`.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), from `signoff run
+Every figure below is from the schematic (this configuration does not take the drawn core yet), from `signoff run
 signoff/shirova.toml` on this repository, at the corners tt (1.8 V, 27 C), ss_cold (1.7 V, −40 C,
 passives high) and ff_hot (1.9 V, 125 C, passives low). The worst corner is named.
 
@@ -53,15 +53,16 @@ passives high) and ff_hot (1.9 V, 125 C, passives low). The worst corner is name
 | Routed logic: violations, antenna, setup and hold slack | 0, 0, ≥ 0, ≥ 0 | 0, 0, 496 ns, 0.22 ns | slow and fast Liberty |
 | INL at 3 sigma, model agreement, SFDR | | not built | |
 
-The rows that the specification holds to the extracted core are judged on the schematic until the
-core is drawn. From a supply ramp, full scale settles within 0.5 LSB 5.7 us after VDD reaches 1.7 V
+The rows that the specification holds to the extracted core are judged on the schematic until
+`signoff/shirova.toml` takes the core's layout. The drawn core passes its own configuration,
+`signoff/shirova_core.toml`, which is described in `doc/layout.md`. From a supply ramp, full scale settles within 0.5 LSB 5.7 us after VDD reaches 1.7 V
 at ss_cold with IREF already applied, and 12.6 us after it at ff_hot when IREF arrives 6 us late
 (schematic, `make records`, in `doc/records.md`). The whole-circuit benches wait 8.5 us. What is not met or not built yet is listed in `signoff/pending`, with its reason.
 
 ## Getting started
 
 The machine needs the sign-off command `signoff`, ngspice with its XSPICE d_cosim and Icarus
-(`ivlng`), xschem, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, and
+(`ivlng`), xschem, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, and
 the sky130A kit in `$PDK_ROOT`. Only a `SIGNOFF PASS` from `signoff run` is signed off.
 
 Run the main job, the whole circuit's code sequence at the typical corner, which prints each code
@@ -82,6 +83,7 @@ crossing corners, power-up with IREF before and after VDD) into `doc/records.md`
 | Folder | Contents |
 |---|---|
 | `cells/` | xschem schematics of the four analog leaf cells, and the array's generator |
+| `layout/` | the script that draws the core in Magic, and the one that renders its picture |
 | `spice/` | hand-written levels above the cells: `shirova_analog` and the top `shirova` with the logic |
 | `rtl/`, `tb/`, `flow/` | the register and decoder, its self-checking Icarus testbench, and the stock OpenROAD flow |
 | `benches/` | ngspice decks, their stimulus generators and the measurements that read their output |

@@ -1,0 +1,65 @@
+# Core layout
+
+The core (`shirova_core`) is drawn in Magic by `layout/shirova_core.py`. The script calls the kit's own device generators from Magic's sky130A technology, places the devices from its `PLACEMENT` table and wires them in straight metal. `make layout` writes `build/layout/shirova_core.gds`, and nothing the script draws is committed. The array, the park cell, the dump follower and the drivers stay schematics.
+
+![The drawn core](shirova_core.png)
+
+## Floorplan
+
+The NMOS devices and the nulling resistor sit in a row along the bottom and the PMOS devices in a row along the top. Between them is a band of metal4 rails, one per net. In every device the source and drain stripes of a net are joined by a metal2 bar, and metal3 straps run from the bars up or down to the net's rail. The two Miller capacitors CC1 and CC2 (MIM, 30 x 30 um each) are placed over the PMOS row. The core measures 144 x 96 um.
+
+The matched devices are drawn as follows.
+
+| Devices | Arrangement |
+|---|---|
+| R1 to R8 | Two stacked rows of six fingers, a dummy at each end of each row, sources on VSSC. The dummies are tied to VSSC. |
+| RS | Beside the reference block, at the array switches' density. |
+| RC and RPC | RC in four quarters around RPC (RC RC RPC RC RC), both at the same density. |
+| RPL and S1 | One diffusion in the order RPL S1 S1 RPL. |
+| OC | Eight fingers of 25 um. |
+
+IREF and VGU are one metal4 wire. One square of it lies under the kit's metal4 resistor marker and is extracted as `RJOIN`, so the pin and the array's gate line keep their own names in LVS.
+
+## Ports
+
+Every port is a metal4 rail that runs across the core, labelled at its left edge.
+
+| Port | Rail width (um) |
+|---|---|
+| VSSC | 4.0 |
+| VSS, VDD | 2.0 |
+| VCAS | 1.6 |
+| IREF, VGU, SUM, CD, VBN, VCASG | 0.6 |
+
+## Reference return
+
+A capacitance-only extraction sees no resistance in the reference's source wiring, yet every ohm shared by the eight reference sources lifts VGU by 8 uV. The script therefore works out that resistance from its own geometry and prints it. The figure is the rise of the worst reference source above the VSSC port per ampere of reference current. Each stage from the source stripes to the rail (metal1 stripe, via1, metal2 bar, via2, metal3 strap, via3) is weighted by the share of current that its busiest element carries. The VSSC rail adds each strap's share times its distance from the port. Sheet and via resistance are the kit's high resistor corner at 125 C, with the models' width bias, so the one figure covers every corner.
+
+| Part | Ohm |
+|---|---|
+| Source stripes to the VSSC rail | 0.76 |
+| VSSC rail to the port | 0.42 |
+| Total, row `reference_return` (at most 2) | 1.18 |
+
+`python3 layout/shirova_core.py --straps` prints the figure alone. In the configuration, the same command also reads the extracted netlist and fails unless it finds as many reference devices as the straps serve.
+
+## Checks
+
+`signoff run signoff/shirova_core.toml` runs the kit's KLayout DRC deck and Magic's rules, LVS with netgen, capacitance extraction, the two rows and the planted fault. The loop row simulates the extracted core alone, with the array replaced by a bench sink at SUM and the pin by a source at the cascode drain.
+
+| Check | Result |
+|---|---|
+| DRC, KLayout deck and Magic | no violation |
+| LVS | 30 devices and 10 ports match |
+| Extraction | 1027 fF of wiring |
+| `core_phase_margin`, codes 16 and 255, both pin ends | 76.1 deg worst (ff_hot, code 16), at least 55 |
+| `reference_return` | 1.18 Ohm, at most 2 |
+| Fault `reference_source_on_vss` | caught by LVS |
+
+## Adding devices
+
+A device is one row of `PLACEMENT`: its name, model, finger width, length, row (`B` or `T`), left edge, the nets of its stripes from left to right and the gate net of each finger. All fingers must share one gate net, except a first or last finger whose gate is tied to its outer stripe (a diode or a dummy). A new net gets its own rail in the band, which moves the top row and the capacitors up. There is free room in the bottom row from x = 116 to 133 um and in the top row right of x = 71 um, clear of the capacitors. A new device must also be added to `cells/shirova_core.sch`, or LVS fails.
+
+## Picture
+
+`make picture` renders `doc/shirova_core.png` with KLayout from the built GDS. It was last made with KLayout 0.30.8 from the layout script as committed beside it.
