@@ -585,7 +585,7 @@ def build(out, straps_only=False):
         return figures, None
     script = write_top(drawing, devices, miller, out)
     run_magic(script, out)
-    size = (right_edge, max(y for _, box, _ in drawing.paint for y in (box.y2,)) - min(box.y1 for _, box, _ in drawing.paint))
+    size = (right_edge, max(box.y2 for _, box, _ in drawing.paint) - min(box.y1 for _, box, _ in drawing.paint))
     return figures, size
 
 

@@ -51,7 +51,7 @@ A capacitance-only extraction sees no resistance in the reference's source wirin
 |---|---|
 | DRC, KLayout deck and Magic | no violation |
 | LVS | 30 devices and 10 ports match |
-| Extraction | 1027 fF of wiring |
+| Extraction | 1032 fF of wiring |
 | `core_phase_margin`, codes 16 and 255, both pin ends | 76.1 deg worst (ff_hot, code 16), at least 55 |
 | `reference_return` | 1.18 Ohm, at most 2 |
 | Fault `reference_source_on_vss` | caught by LVS |
