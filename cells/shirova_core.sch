@@ -385,16 +385,18 @@ gate-source coupling of OC when SUM jumps on
 a large code step.} 3240 1300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 4280 1200 0 0 {name=RZ
 W=0.69
-L=10
+L=13
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 4280 1230 0 1 {name=l111 lab=MZ}
 C {devices/lab_pin.sym} 4280 1170 0 1 {name=l112 lab=N2}
 C {devices/lab_pin.sym} 4260 1200 0 0 {name=l113 lab=VSS}
-T {RZ (about 5 kOhm) moves the
-Miller zero into the left
-half plane.} 4200 1300 0 0 0.2 0.2 {}
+T {RZ (about 6.5 kOhm) moves the
+Miller zero into the left half
+plane. L = 13 rather than 10 gives
+back the 6 degrees at code 1 that
+BDET's gate costs on SUM.} 4200 1300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1900 0 0 {name=OC
 L=0.5
 W=200
@@ -411,3 +413,129 @@ T {OC is the output cascode, a wide lvt device in
 weak to moderate inversion. It stays saturated
 with 0.15 V across it at IOUT = 0.7 V and
 255 uA at ss_cold.} 120 2000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 2300 0 0 {name=BDET
+L=1
+W=13
+nf=1
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 180 2300 0 0 {name=l118 lab=SUM}
+C {devices/lab_pin.sym} 220 2270 0 1 {name=l119 lab=BD}
+C {devices/lab_pin.sym} 220 2330 0 1 {name=l120 lab=VSS}
+C {devices/lab_pin.sym} 220 2300 0 1 {name=l121 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 680 2300 0 0 {name=BSRC
+L=2
+W=8
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 660 2300 0 0 {name=l122 lab=VBP}
+C {devices/lab_pin.sym} 700 2270 0 1 {name=l123 lab=VDD}
+C {devices/lab_pin.sym} 700 2330 0 1 {name=l124 lab=BD}
+C {devices/lab_pin.sym} 700 2300 0 1 {name=l125 lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1160 2300 0 0 {name=BD1
+L=0.5
+W=1
+nf=1
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1140 2300 0 0 {name=l126 lab=BD}
+C {devices/lab_pin.sym} 1180 2270 0 1 {name=l127 lab=BD}
+C {devices/lab_pin.sym} 1180 2330 0 1 {name=l128 lab=VSS}
+C {devices/lab_pin.sym} 1180 2300 0 1 {name=l129 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1640 2300 0 0 {name=BM1
+L=0.5
+W=4
+nf=1
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 2300 0 0 {name=l130 lab=BD}
+C {devices/lab_pin.sym} 1660 2270 0 1 {name=l131 lab=BP}
+C {devices/lab_pin.sym} 1660 2330 0 1 {name=l132 lab=VSS}
+C {devices/lab_pin.sym} 1660 2300 0 1 {name=l133 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2120 2300 0 0 {name=BD2
+L=0.5
+W=1
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2100 2300 0 0 {name=l134 lab=BP}
+C {devices/lab_pin.sym} 2140 2270 0 1 {name=l135 lab=VDD}
+C {devices/lab_pin.sym} 2140 2330 0 1 {name=l136 lab=BP}
+C {devices/lab_pin.sym} 2140 2300 0 1 {name=l137 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 2300 0 0 {name=BPUSH
+L=0.5
+W=6
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2580 2300 0 0 {name=l138 lab=BP}
+C {devices/lab_pin.sym} 2620 2270 0 1 {name=l139 lab=VDD}
+C {devices/lab_pin.sym} 2620 2330 0 1 {name=l140 lab=VCAS}
+C {devices/lab_pin.sym} 2620 2300 0 1 {name=l141 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 3080 2300 0 0 {name=BM2
+L=0.5
+W=2
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3060 2300 0 0 {name=l142 lab=BP}
+C {devices/lab_pin.sym} 3100 2270 0 1 {name=l143 lab=VDD}
+C {devices/lab_pin.sym} 3100 2330 0 1 {name=l144 lab=BE}
+C {devices/lab_pin.sym} 3100 2300 0 1 {name=l145 lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3560 2300 0 0 {name=BD3
+L=0.5
+W=1
+nf=1
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3540 2300 0 0 {name=l146 lab=BE}
+C {devices/lab_pin.sym} 3580 2270 0 1 {name=l147 lab=BE}
+C {devices/lab_pin.sym} 3580 2330 0 1 {name=l148 lab=VSS}
+C {devices/lab_pin.sym} 3580 2300 0 1 {name=l149 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4040 2300 0 0 {name=BPULL
+L=0.5
+W=1.5
+nf=1
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4020 2300 0 0 {name=l150 lab=BE}
+C {devices/lab_pin.sym} 4060 2270 0 1 {name=l151 lab=N2}
+C {devices/lab_pin.sym} 4060 2330 0 1 {name=l152 lab=VSS}
+C {devices/lab_pin.sym} 4060 2300 0 1 {name=l153 lab=VSS}
+T {BDET copies stage 1 at 1.3 times
+its width, so it holds BD low while
+SUM is within about 10 mV of X and
+lets BSRC's 2 uA into BD1 on a
+larger dip.} 200 2400 0 0 0.2 0.2 {}
+T {BSRC takes 2 uA from the bias
+mirror, the most that BD1 can get.} 680 2400 0 0 0.2 0.2 {}
+T {BD1 and BM1 (x4), then BD2 with
+BPUSH (x6) and BM2 (x2): up to
+about 48 uA pushed into VCAS.
+The lvt NMOS diodes turn on
+sooner from rest.} 1160 2400 0 0 0.2 0.2 {}
+T {BD3 and BPULL (x1.5): up to about
+24 uA pulled from N2, one mirror
+after the push, so that the push
+leads and N2 is not dragged down
+through the Miller capacitors first.} 2600 2400 0 0 0.2 0.2 {}
+T {Large-step boost. At rest BDET keeps BD near VSS, so every boost device is off and the small-signal loop is as designed. A step up from a low code pulls SUM down by up to 0.25 V, and VCAS must rise about 0.3 V, which the 6 uA of L2 alone does at under 2 V/us.} 200 2150 0 0 0.25 0.25 {}

@@ -47,3 +47,37 @@ ff_hot against 254.98 uA at DC. The SUM dip and its recovery kicked VGU twice, a
 came after the first had partly recovered, which left a 0.3 mV overshoot on a node that recovers
 in about 1 us. Halving the capacitor to 3.6 pF shortened the dip and brought the error to 0.31 LSB,
 with at least 66 degrees of margin left at code 1.
+
+## Large steps from low codes left up to 1.45 LSB at ff_hot
+
+At code 1 the output cascode carries 1 uA, so a step to 255 pulled SUM from 0.375 V to 0.13 V at
+ff_hot. VCAS had to rise 0.3 V, and stage 2 could only slew it at the 6 uA of L2 over the Miller
+capacitors (1.7 V/us), so SUM stayed low for about 170 ns. In that time the units sat near triode,
+their channel charge pulled VGU 18 mV down, and the reference integrated the dip. The overshoot
+that followed decays with the gate line's time constant of about 600 ns, and the 1 to 255 sample
+read 256.35 uA against 254.98 uA at DC. The old sequence never stepped up from a code below 16,
+so the dac bench did not show it.
+
+Three boost circuits were tried, each with the dac codes 1, 255, 1, 255, 15, 255, 1, 128, 2, 192
+run at ff_hot from a scratch bench that drives the register lines directly.
+
+1. A detector on SUM at a shorter length than stage 1 (W = 20, L = 0.5) against a 1 uA source,
+   pulling N2 directly and pushing VCAS through one more mirror. The pull acted before the push,
+   dragged VCAS down through the Miller capacitors, and the loop relaxed in bursts; the best
+   sizing left 0.53 LSB. At ss_cold the shorter detector was also weaker than stage 1, so the boost
+   sat half on at rest and rang.
+2. The same detector at stage 1's own length (W = 20, L = 1, twice stage 1) and a 2 uA source,
+   with the pull one mirror after the push. The rest state was clean at every corner, but the
+   detector let go only on a 25 mV dip and the boost came on 15 ns late: 0.45 LSB.
+3. The detector at 1.3 times stage 1, lvt mirrors that turn on sooner from rest: 0.26 LSB at
+   ff_hot, 0.11 at tt and 0.10 at ss_cold. A capacitor on the detector node, source degeneration
+   of the detector, more detector current, bleed currents on the mirror nodes and slower register
+   line edges were each tried on top and each made the figure worse, because they either delayed
+   the boost or let it ring longer.
+
+The third circuit is the one built. Its detector gate adds capacitance to SUM, whose pole is
+lowest at code 1, and took the phase margin there from 66 to 60 degrees at ff_hot. RZ went from
+L = 10 to L = 13, which brings it back to 65 degrees and leaves 0.29 LSB on the large steps.
+While the boost is on it rings for a few cycles at 70 to 100 MHz, for about 80 ns at ss_cold, and
+the output current overshoots to about 500 uA for 5 ns while SUM recharges. Both are gone long
+before the sample.
