@@ -39,7 +39,7 @@ def expand(path, folder):
 
 def dc_control(codes):
     """One operating point for each code; the register lines follow the voltage of codev."""
-    lines = [".control", "save i(vmeas)"]
+    lines = [".control", "set num_threads=1", "save i(vmeas)"]
     for code in codes:
         lines += [f"alter vcode dc = {code}", "op", "let sunk = i(vmeas)", f"echo dc_current {code} $&sunk"]
     return lines + [".endc"]

@@ -16,6 +16,7 @@ Vmeas load iout 0
 
 .options method=gear
 .control
+set num_threads=1
 save i(vmeas)
 tran 1n $&tstop
 wrdata dac.dat i(vmeas)
