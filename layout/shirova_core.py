@@ -20,6 +20,7 @@ UNIT = 0.005  # Magic internal unit in um
 # net equals an outer stripe's is tied to it in metal1, which is how dummies and diodes are drawn.
 #   straps: "centers" drops the stripe straps between fingers, clear of a device stacked below
 #   bars: metal2 bar height in um for a net (default 0.5)
+#   flat: every bar at one level, for a one-finger device too narrow to stack them
 #   side: where the gate strap leaves (default left)
 #   above: stacked on that device, sharing its guard ring side
 PLACEMENT = [
@@ -35,15 +36,21 @@ PLACEMENT = [
     ("RPC", "nfet_01v8_lvt", 2, 0.5, "B", 58.5, "VCASR X", "VCASR", {}),
     ("RC_3", "nfet_01v8_lvt", 2, 0.5, "B", 62.0, "IREF RSW", "VCASR", {}),
     ("RC_4", "nfet_01v8_lvt", 2, 0.5, "B", 65.5, "IREF RSW", "VCASR", {}),
-    # replica RPL and stage 1 S1 as RPL S1 S1 RPL on one diffusion
+    # replica RPL and stage 1 S1 as RPL S1 S1 RPL on one diffusion, the boost detector BDET beside them
     ("RPL_S1", "nfet_01v8_lvt", 5, 1, "B", 70.0, "X VSS N1 VSS X", "X SUM SUM X", {}),
+    ("BDET", "nfet_01v8_lvt", 6.5, 1, "B", 78.5, "VSS BD VSS", "SUM SUM", {}),
     # bias copies
-    ("BN", "nfet_01v8", 16, 6, "B", 78.5, "VSS VBP", "VGU", {}),
-    ("BND", "nfet_01v8", 4, 4, "B", 94.0, "VSS VBN", "VBN", {}),
-    # gain chain, then the spare region for the class-AB path
-    ("L2", "nfet_01v8", 12, 4, "B", 101.5, "VSS N2", "VBN", {}),
-    ("S3", "nfet_01v8", 4, 0.5, "B", 108.5, "VSS VCAS", "N2", {}),
-    ("RZ", "res_high_po_0p69", 0.69, 10, "B", 112.5, "MZ N2", "", {}),
+    ("BN", "nfet_01v8", 16, 6, "B", 84.5, "VSS VBP", "VGU", {}),
+    ("BND", "nfet_01v8", 4, 4, "B", 94.5, "VSS VBN", "VBN", {}),
+    # gain chain
+    ("L2", "nfet_01v8", 12, 4, "B", 102.0, "VSS N2", "VBN", {}),
+    ("S3", "nfet_01v8", 4, 0.5, "B", 109.0, "VSS VCAS", "N2", {}),
+    ("RZ", "res_high_po_0p69", 0.69, 13, "B", 113.0, "MZ N2", "", {}),
+    # boost mirrors, large-signal only and not matched
+    ("BD1", "nfet_01v8_lvt", 1, 0.5, "B", 117.0, "VSS BD", "BD", dict(flat=True)),
+    ("BM1", "nfet_01v8_lvt", 4, 0.5, "B", 120.5, "VSS BP", "BD", {}),
+    ("BD3", "nfet_01v8_lvt", 1, 0.5, "B", 124.0, "VSS BE", "BE", dict(flat=True)),
+    ("BPULL", "nfet_01v8_lvt", 1.5, 0.5, "B", 127.5, "VSS N2", "BE", dict(flat=True)),
     ("OC", "nfet_01v8_lvt", 25, 0.5, "B", 135.0, "SUM CD SUM CD SUM CD SUM CD SUM",
      "VCASG VCASG VCASG VCASG VCASG VCASG VCASG VCASG", {}),
     ("BP", "pfet_01v8", 8, 2, "T", 3.0, "VDD VBP", "VBP", {}),
@@ -54,6 +61,10 @@ PLACEMENT = [
     ("S2B", "pfet_01v8", 4, 1, "T", 34.0, "VDD N2", "N1", {}),
     ("S2C", "pfet_01v8", 4, 1, "T", 39.0, "VDD N2", "N1", {}),
     ("L3", "pfet_01v8", 20, 2, "T", 44.5, "VDD VCAS VDD VCAS VDD", "VBP VBP VBP VBP", {}),
+    ("BSRC", "pfet_01v8", 8, 2, "T", 72.0, "VDD BD", "VBP", {}),
+    ("BD2", "pfet_01v8", 1, 0.5, "T", 77.5, "VDD BP", "BP", dict(flat=True)),
+    ("BPUSH", "pfet_01v8", 6, 0.5, "T", 81.5, "VDD VCAS", "BP", {}),
+    ("BM2", "pfet_01v8", 2, 0.5, "T", 85.5, "VDD BE", "BP", {}),
 ]
 
 # Miller capacitor CC1 and CC2 over row T: (name, centre x in um)
@@ -377,10 +388,12 @@ def wire_device(drawing, device, geometry):
         low, high = geometry["pads"]
         near, far = (high, low) if device.upward else (low, high)
         nets = device.stripes
+        # a pad centre off the grid would snap the via below its minimum size, and Magic then drops the cut
         near_box = near.moved(cx, cy)
-        drawing.add("via1", Box(near_box.cx - 0.13, near_box.cy - 0.13, near_box.cx + 0.13, near_box.cy + 0.13), nets[1])
-        drawing.add("via2", Box(near_box.cx - 0.2, near_box.cy - 0.2, near_box.cx + 0.2, near_box.cy + 0.2), nets[1])
-        straps.append((nets[1], near_box.cx, near_box.cy, 0.4))
+        x, y = snap(near_box.cx), snap(near_box.cy)
+        drawing.add("via1", Box(x - 0.13, y - 0.13, x + 0.13, y + 0.13), nets[1])
+        drawing.add("via2", Box(x - 0.2, y - 0.2, x + 0.2, y + 0.2), nets[1])
+        straps.append((nets[1], x, y, 0.4))
         far_box = far.moved(cx, cy)
         side = device.ring.x1 + cx - DEVICE_GAP / 2
         drawing.add("m1", Box(side - 0.2, far_box.cy - 0.15, far_box.x2, far_box.cy + 0.15), nets[0])
@@ -437,7 +450,8 @@ def wire_device(drawing, device, geometry):
     for net in order:
         height = heights.get(net, 0.5)
         y1, y2 = (level - height, level) if device.upward else (level, level + height)
-        level = y1 - 0.4 if device.upward else y2 + 0.4
+        if not device.options.get("flat"):
+            level = y1 - 0.4 if device.upward else y2 + 0.4
         if (device.upward and y1 < diffusion.y1) or (not device.upward and y2 > diffusion.y2):
             raise LayoutError(f"{device.name}: the metal2 bars do not fit in a finger of {device.width} um")
         own = [k for k, n in enumerate(device.stripes) if n == net]

@@ -6,7 +6,7 @@ The core (`shirova_core`) is drawn in Magic by `layout/shirova_core.py`. The scr
 
 ## Floorplan
 
-The NMOS devices and the nulling resistor sit in a row along the bottom and the PMOS devices in a row along the top. Between them is a band of metal4 rails, one per net. In every device the source and drain stripes of a net are joined by a metal2 bar, and metal3 straps run from the bars up or down to the net's rail. The two Miller capacitors CC1 and CC2 (MIM, 30 x 30 um each) are placed over the PMOS row. The core measures 144 x 96 um.
+The NMOS devices and the nulling resistor sit in a row along the bottom and the PMOS devices in a row along the top. Between them is a band of metal4 rails, one per net. In every device the source and drain stripes of a net are joined by a metal2 bar, and metal3 straps run from the bars up or down to the net's rail. The two Miller capacitors CC1 and CC2 (MIM, 30 x 30 um each) are placed over the PMOS row. The core measures 144 x 100 um.
 
 The matched devices are drawn as follows.
 
@@ -17,6 +17,8 @@ The matched devices are drawn as follows.
 | RC and RPC | RC in four quarters around RPC (RC RC RPC RC RC), both at the same density. |
 | RPL and S1 | One diffusion in the order RPL S1 S1 RPL. |
 | OC | Eight fingers of 25 um. |
+
+The boost devices carry current only on a large step, so they are placed where there was room and are not matched. BDET sits beside RPL and S1 because it copies stage 1's current density (two fingers of 6.5 um at its length). BD1, BM1, BD3 and BPULL fill the bottom row before the output cascode, and BSRC, BD2, BPUSH and BM2 are at the right end of the top row.
 
 IREF and VGU are one metal4 wire. One square of it lies under the kit's metal4 resistor marker and is extracted as `RJOIN`, so the pin and the array's gate line keep their own names in LVS.
 
@@ -50,15 +52,15 @@ A capacitance-only extraction sees no resistance in the reference's source wirin
 | Check | Result |
 |---|---|
 | DRC, KLayout deck and Magic | no violation |
-| LVS | 30 devices and 10 ports match |
-| Extraction | 1032 fF of wiring |
-| `core_phase_margin`, codes 16 and 255, both pin ends | 76.1 deg worst (ff_hot, code 16), at least 55 |
+| LVS | 39 devices and 10 ports match |
+| Extraction | 1250 fF of wiring |
+| `core_phase_margin`, codes 16 and 255, both pin ends | 80.8 deg worst (ff_hot, code 16, pin high), at least 55 |
 | `reference_return` | 1.18 Ohm, at most 2 |
 | Fault `reference_source_on_vss` | caught by LVS |
 
 ## Adding devices
 
-A device is one row of `PLACEMENT`: its name, model, finger width, length, row (`B` or `T`), left edge, the nets of its stripes from left to right and the gate net of each finger. All fingers must share one gate net, except a first or last finger whose gate is tied to its outer stripe (a diode or a dummy). A new net gets its own rail in the band, which moves the top row and the capacitors up. There is free room in the bottom row from x = 116 to 133 um and in the top row right of x = 71 um, clear of the capacitors. A new device must also be added to `cells/shirova_core.sch`, or LVS fails.
+A device is one row of `PLACEMENT`: its name, model, finger width, length, row (`B` or `T`), left edge, the nets of its stripes from left to right and the gate net of each finger. All fingers must share one gate net, except a first or last finger whose gate is tied to its outer stripe (a diode or a dummy). A new net gets its own rail in the band, which moves the top row and the capacitors up. The bottom row is full up to the output cascode, and the top row has free room right of x = 88 um, clear of the capacitors. A one-finger device narrower than about 1.6 um has no room to stack its two metal2 bars, so it takes the option `flat`, which puts them side by side. A new device must also be added to `cells/shirova_core.sch`, or LVS fails.
 
 ## Picture
 
