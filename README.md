@@ -34,9 +34,9 @@ the way in `doc/failures.md`.
 
 ## Results
 
-Every figure below is from the schematic (this configuration does not take the drawn core yet), from `signoff run
-signoff/shirova.toml` on this repository, at the corners tt (1.8 V, 27 C), ss_cold (1.7 V, −40 C,
-passives high) and ff_hot (1.9 V, 125 C, passives low). The worst corner is named.
+Every figure below is from `signoff run signoff/shirova.toml` on this repository with the core's
+schematic, made before the large-step boost was added, at the corners tt (1.8 V, 27 C), ss_cold (1.7 V,
+−40 C, passives high) and ff_hot (1.9 V, 125 C, passives low). The worst corner is named.
 
 | Row | Limit | Result | Corner |
 |---|---|---|---|
@@ -53,10 +53,24 @@ passives high) and ff_hot (1.9 V, 125 C, passives low). The worst corner is name
 | Routed logic: violations, antenna, setup and hold slack | 0, 0, ≥ 0, ≥ 0 | 0, 0, 496 ns, 0.22 ns | slow and fast Liberty |
 | INL at 3 sigma, model agreement, SFDR | | not built | |
 
-The rows that the specification holds to the extracted core are judged on the schematic until
-`signoff/shirova.toml` takes the core's layout. The drawn core passes its own configuration,
-`signoff/shirova_core.toml`, which is described in `doc/layout.md`. From a supply ramp, full scale settles within 0.5 LSB 5.7 us after VDD reaches 1.7 V
-at ss_cold with IREF already applied, and 12.6 us after it at ff_hot when IREF arrives 6 us late
+The configuration now simulates the extracted core inside the schematic array, park cell, dump
+follower and drivers. So far that has been run with `signoff sim` for the benches below, against the
+same runs with `--schematic`.
+
+| Row | Limit | Extracted core | Schematic core | Corner |
+|---|---|---|---|---|
+| Full-scale change over the pin window | ≤ 0.1 LSB | 0 (resolution 0.0001 LSB) | 0 (resolution 0.0001 LSB) | tt |
+| Systematic full-scale error at 1.2 V | ≤ 0.3 % | 0.071 % | 0.035 % | tt |
+| 127 to 128 settling | ≤ 400 ns | 6.0 ns | 9.4 ns | tt |
+| Phase margin, codes 16 and 255, both pin ends | ≥ 55 deg | 91.4 deg | 96.2 deg | tt |
+| Phase margin, codes 16 and 255, both pin ends | ≥ 55 deg | 79.2 deg | 85.2 deg | ff_hot |
+| Phase margin at code 1 (project row) | ≥ 55 deg | 71.6 deg | 76.4 deg | tt |
+| Phase margin at code 1 (project row) | ≥ 55 deg | 62.7 deg | 65.5 deg | ff_hot |
+
+The drawn core also passes its own configuration, `signoff/shirova_core.toml`, which is described
+in `doc/layout.md` together with the reference drain offset that the extraction shows.
+
+From a supply ramp, full scale settles within 0.5 LSB 5.7 us after VDD reaches 1.7 V at ss_cold with IREF already applied, and 12.6 us after it at ff_hot when IREF arrives 6 us late
 (schematic, `make records`, in `doc/records.md`). The whole-circuit benches wait 8.5 us. What is not met or not built yet is listed in `signoff/pending`, with its reason.
 
 ## Getting started

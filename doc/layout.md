@@ -58,6 +58,12 @@ A capacitance-only extraction sees no resistance in the reference's source wirin
 | `reference_return` | 1.18 Ohm, at most 2 |
 | Fault `reference_source_on_vss` | caught by LVS |
 
+## In the whole circuit
+
+`signoff/shirova.toml` gives the core its layout, so every row of the main configuration simulates the extracted core inside the schematic array. The figures run so far are in the README.
+
+The extracted reference drain (RD) sits 10 mV lower than in the schematic at tt. The unit drains are then 7.1 mV above it rather than 2.1 mV below, against a budget of 3 mV, and the full-scale error goes from 0.035 % to 0.071 % (the row allows 0.3 %). The cause is the reference cascode RC. It is drawn as four devices of 2 um like the replica cascode RPC, while the schematic has one device of 8 um, which the kit's models take from another width bin. At 8 uA and tt, four 2 um devices need 13 mV more gate-source voltage than one 8 um device. The drawn pair is the true match, so the schematic's small offset leaned on that bin difference, and the remaining offset must be taken up in the replica's sizes.
+
 ## Adding devices
 
 A device is one row of `PLACEMENT`: its name, model, finger width, length, row (`B` or `T`), left edge, the nets of its stripes from left to right and the gate net of each finger. All fingers must share one gate net, except a first or last finger whose gate is tied to its outer stripe (a diode or a dummy). A new net gets its own rail in the band, which moves the top row and the capacitors up. The bottom row is full up to the output cascode, and the top row has free room right of x = 88 um, clear of the capacitors. A one-finger device narrower than about 1.6 um has no room to stack its two metal2 bars, so it takes the option `flat`, which puts them side by side. A new device must also be added to `cells/shirova_core.sch`, or LVS fails.
