@@ -146,7 +146,7 @@ drive, so reference and unit
 drains see the same drop.} 2480 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3040 -200 0 0 {name=RC
 L=0.5
-W=8
+W=2
 nf=1
 mult=1
 model=nfet_01v8_lvt
@@ -156,10 +156,50 @@ C {devices/lab_pin.sym} 3020 -200 0 0 {name=l39 lab=VCASR}
 C {devices/lab_pin.sym} 3060 -230 0 1 {name=l40 lab=IREF}
 C {devices/lab_pin.sym} 3060 -170 0 1 {name=l41 lab=RSW}
 C {devices/lab_pin.sym} 3060 -200 0 1 {name=l42 lab=VSS}
-T {RC is the reference cascode.
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3200 -200 0 0 {name=RCB
+L=0.5
+W=2
+nf=1
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3180 -200 0 0 {name=l154 lab=VCASR}
+C {devices/lab_pin.sym} 3220 -230 0 1 {name=l155 lab=IREF}
+C {devices/lab_pin.sym} 3220 -170 0 1 {name=l156 lab=RSW}
+C {devices/lab_pin.sym} 3220 -200 0 1 {name=l157 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3360 -200 0 0 {name=RCC
+L=0.5
+W=2
+nf=1
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3340 -200 0 0 {name=l158 lab=VCASR}
+C {devices/lab_pin.sym} 3380 -230 0 1 {name=l159 lab=IREF}
+C {devices/lab_pin.sym} 3380 -170 0 1 {name=l160 lab=RSW}
+C {devices/lab_pin.sym} 3380 -200 0 1 {name=l161 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3520 -200 0 0 {name=RCD
+L=0.5
+W=2
+nf=1
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3500 -200 0 0 {name=l162 lab=VCASR}
+C {devices/lab_pin.sym} 3540 -230 0 1 {name=l163 lab=IREF}
+C {devices/lab_pin.sym} 3540 -170 0 1 {name=l164 lab=RSW}
+C {devices/lab_pin.sym} 3540 -200 0 1 {name=l165 lab=VSS}
+T {RC to RCD are the reference cascode.
 VCASR from the replica holds RSW
-at the level of SUM. RC is lvt
-for headroom under VGU.} 2960 -100 0 0 0.2 0.2 {}
+at the level of SUM. They are lvt
+for headroom under VGU, and each is
+RPC's own W = 2 at 2 uA, so the two
+share one model bin and one density.
+One 8 um device falls in another bin
+and sat 13 mV off RPC.} 2960 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 500 0 0 {name=BN
 L=6
 W=16

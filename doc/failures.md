@@ -81,3 +81,17 @@ L = 10 to L = 13, which brings it back to 65 degrees and leaves 0.29 LSB on the 
 While the boost is on it rings for a few cycles at 70 to 100 MHz, for about 80 ns at ss_cold, and
 the output current overshoots to about 500 uA for 5 ns while SUM recharges. Both are gone long
 before the sample.
+
+## The reference drains matched the unit drains only by a model-bin accident
+
+The drawn reference cascode is four 2 um fingers, like the replica cascode RPC, while the
+schematic had one 8 um device. Extracted at tt, the unit drains sat 7.1 mV above the reference
+drain, against 2.1 mV below it on the schematic. One 8 um device falls in another model bin and
+needs 13 mV less gate-source voltage at 8 uA than four 2 um ones, and that difference had hidden
+the real offset. The schematic now has four 2 um devices, as drawn. The offset that remains comes
+from the reference cascode working at 0.13 V drain-source against the replica's 0.7 V (6 to
+8 mV), and from stage 1 against the replica lvt at their different drain voltages (1 to 7 mV).
+The unit drains now sit 7.8 mV above the reference drain at tt and 14.4 mV at ss_cold, which
+puts the systematic full-scale error at 0.10 % and 0.15 % (limit 0.3 %). The 3 mV budget of the
+plan is missed and stays so. Matching the replica to the cascode's drain voltage is the fix, and
+it is not made.
