@@ -92,6 +92,7 @@ the real offset. The schematic now has four 2 um devices, as drawn. The offset t
 from the reference cascode working at 0.13 V drain-source against the replica's 0.7 V (6 to
 8 mV), and from stage 1 against the replica lvt at their different drain voltages (1 to 7 mV).
 The unit drains now sit 7.8 mV above the reference drain at tt and 14.4 mV at ss_cold, which
-puts the systematic full-scale error at 0.10 % and 0.15 % (limit 0.3 %). The 3 mV budget of the
+puts the systematic full-scale error at 0.10 % and 0.15 % on the schematic, and 0.07 % and
+0.13 % on the extracted core (limit 0.3 %). The 3 mV budget of the
 plan is missed and stays so. Matching the replica to the cascode's drain voltage is the fix, and
 it is not made.
