@@ -20,7 +20,7 @@ points=(
 run() {
   local bench=$1 corner=$2 change=$3 prefix=${4:-} view=${5:-} name command
   name=$prefix$bench-$corner${change:+-${change//[=.]/_}}${view:+-schematic}
-  command=(signoff sim "$config" "$bench" --corner "$corner")
+  command=(signoff sim "$config" "$bench" --corner "$corner" --samples 0 -j 1)
   [ -n "$change" ] && command+=(--at "$change")
   [ -n "$view" ] && command+=("$view")
   echo "${command[*]}" > "$out/$name.command"
