@@ -72,8 +72,8 @@ in `doc/layout.md` together with the reference drain offset that the extraction 
 
 From a supply ramp, full scale settles within 0.5 LSB at most 3.5 us after VDD reaches 1.7 V when
 IREF has been applied 25 us earlier and has pulled its pin to the top of its compliance, and at most
-12.6 us after it when IREF arrives 6 us after the ramp began (ff_hot in both cases; schematic core
-before the large-step boost, `make records`, in `doc/records.md`). The whole-circuit benches wait 8.5 us. What is not met or not built yet is listed in `signoff/pending`, with its reason.
+11.1 us after it when IREF arrives 6 us after the ramp began (ff_hot in both cases; extracted core,
+`make records`, in `doc/records.md`). The whole-circuit benches wait 8.5 us. What is not met or not built yet is listed in `signoff/pending`, with its reason.
 
 ## Getting started
 
