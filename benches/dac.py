@@ -10,10 +10,11 @@ from pathlib import Path
 BENCHES = Path(__file__).resolve().parent
 ROOT = BENCHES.parent
 sys.path.insert(0, str(BENCHES))
-from measure import MeasureError, read_wrdata, sample, worst_error  # noqa: E402
-from sequences import SAMPLE_BEFORE, SEQUENCES, edge  # noqa: E402
+from measure import MeasureError, read_wrdata, sample, settling_before, worst_error  # noqa: E402
+from sequences import LARGE_STEPS, SAMPLE_BEFORE, SEQUENCES, changes, edge  # noqa: E402
 
 LSB = 1e-6
+BANDS = {"half": 0.5 * LSB, "tenth": 0.1 * LSB}
 INCLUDE = re.compile(r"""^\.include\s+['"]?([^'"\s]+)['"]?\s*$""", re.IGNORECASE)
 
 
@@ -85,6 +86,33 @@ def evaluate(time, current, sequence, static):
     return lines
 
 
+def large_steps(time, current, sequence, static):
+    """Settling of each large step to each band about the new code's DC current, and the worst of each band.
+
+    A step still outside a band at the sampling point prints the time to that point and settled 0.
+    """
+    steps = [(index, before, code) for index, before, code in changes(sequence) if (before, code) in LARGE_STEPS]
+    if not steps:
+        raise MeasureError("the sequence holds none of the large steps")
+    lines, worst = [], {}
+    for index, before, code in steps:
+        start, end = edge(index), edge(index + 1) - SAMPLE_BEFORE
+        name = f"large{index:02d}_{before:03d}_to_{code:03d}"
+        for band, width in BANDS.items():
+            settle, settled = settling_before(time, current, start, end, static[code], width)
+            lines.append(f"{name}_{band}_lsb_ns = {settle * 1e9:.2f}")
+            lines.append(f"{name}_{band}_lsb_settled = {int(settled)}")
+            # an unsettled step is worse than any settled one
+            key = (not settled, settle)
+            if band not in worst or key > worst[band][0]:
+                worst[band] = (key, index)
+    for band, ((unsettled, settle), index) in worst.items():
+        lines.append(f"large_step_{band}_lsb_ns = {settle * 1e9:.2f}")
+        lines.append(f"large_step_{band}_lsb_settled = {int(not unsettled)}")
+        lines.append(f"worst_large_step_{band}_lsb = {index}")
+    return lines
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -93,7 +121,9 @@ def main():
     simulate("dac.sp", folder, header, netlist, "dac_transient")
     log = simulate("dac_dc.sp", folder, header, netlist, "dac_dc", dc_control(codes))
     wave = read_wrdata(folder / "dac.dat", 2)
-    print("\n".join(evaluate(wave[:, 0], wave[:, 1], sequence, dc_currents(log, codes))))
+    static = dc_currents(log, codes)
+    print("\n".join(evaluate(wave[:, 0], wave[:, 1], sequence, static)))
+    print("\n".join(large_steps(wave[:, 0], wave[:, 1], sequence, static)))
 
 if __name__ == "__main__":
     try:

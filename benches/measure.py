@@ -79,6 +79,50 @@ def settling_time(time, signal, start, final, band):
     return time[last] + share * (time[last + 1] - time[last]) - start
 
 
+def settling_before(time, signal, start, end, final, band):
+    """(time from start until the signal last enters final +- band, settled) with the waveform cut at end.
+
+    A signal still outside the band at end gives (end - start, False).
+    """
+    time = numpy.asarray(time, float)
+    signal = numpy.asarray(signal, float)
+    if not time[0] <= start < end <= time[-1]:
+        raise MeasureError(f"the window {start:g} s to {end:g} s lies outside the waveform")
+    inside = time < end
+    cut_time = numpy.append(time[inside], end)
+    cut_signal = numpy.append(signal[inside], numpy.interp(end, time, signal))
+    if abs(cut_signal[-1] - final) > band:
+        return end - start, False
+    return settling_time(cut_time, cut_signal, start, final, band), True
+
+
+def glitch(time, current, start, window, settled):
+    """(peak sourced, peak sunk, charge) of a pin current from start over the window.
+
+    The pin current is positive when sunk. The peak sourced is zero when the current never goes
+    negative, and the charge is the integral of |current - settled|.
+    """
+    time = numpy.asarray(time, float)
+    current = numpy.asarray(current, float)
+    if time.size < 2 or time.size != current.size or window <= 0:
+        raise MeasureError("a glitch needs a positive window and a waveform of at least two points")
+    end = start + window
+    if not time[0] <= start < end <= time[-1]:
+        raise MeasureError(f"the glitch window {start:g} s to {end:g} s lies outside the waveform")
+    inside = (time > start) & (time < end)
+    span = numpy.concatenate([[start], time[inside], [end]])
+    values = numpy.concatenate([numpy.interp([start], time, current), current[inside],
+                                numpy.interp([end], time, current)])
+    deviation = values - settled
+    first, second = deviation[:-1], deviation[1:]
+    # a segment that crosses the settled value holds two triangles
+    crossing = first * second < 0
+    spread = numpy.where(crossing, numpy.abs(first) + numpy.abs(second), 1.0)
+    area = numpy.where(crossing, (first ** 2 + second ** 2) / (2 * spread), numpy.abs(first + second) / 2)
+    charge = float(numpy.sum(area * numpy.diff(span)))
+    return max(0.0, -float(values.min())), max(0.0, float(values.max())), charge
+
+
 def sample(time, signal, at):
     """The signal at the given times, linearly interpolated; every time must lie inside the waveform."""
     time = numpy.asarray(time, float)
