@@ -12,7 +12,159 @@ C {devices/ipin.sym} 0 -510 0 0 {name=p4 lab=ZERO}
 C {devices/iopin.sym} 0 -480 0 0 {name=p5 lab=SUM}
 C {devices/iopin.sym} 0 -450 0 0 {name=p6 lab=CD}
 C {devices/iopin.sym} 0 -420 0 0 {name=p7 lab=IOUT}
-C {sky130_fd_pr/nfet_01v8.sym} 800 100 0 0 {name=ZI
+T {Entry delay} 700 -20 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 100 0 0 {name=DP1
+L=0.15
+W=1
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 780 100 0 0 {name=l1 lab=ZERO}
+C {devices/lab_pin.sym} 820 70 0 1 {name=l2 lab=VDD}
+C {devices/lab_pin.sym} 820 130 0 1 {name=l3 lab=DELAYB}
+C {devices/lab_pin.sym} 820 100 0 1 {name=l4 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 100 0 0 {name=DN1
+L=4
+W=0.42
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 100 0 0 {name=l5 lab=ZERO}
+C {devices/lab_pin.sym} 1060 70 0 1 {name=l6 lab=DELAYB}
+C {devices/lab_pin.sym} 1060 130 0 1 {name=l7 lab=VSS}
+C {devices/lab_pin.sym} 1060 100 0 1 {name=l8 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 100 0 0 {name=DP2
+L=1
+W=2
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1260 100 0 0 {name=l9 lab=DELAYB}
+C {devices/lab_pin.sym} 1300 70 0 1 {name=l10 lab=VDD}
+C {devices/lab_pin.sym} 1300 130 0 1 {name=l11 lab=DELAYED}
+C {devices/lab_pin.sym} 1300 100 0 1 {name=l12 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1520 100 0 0 {name=DN2
+L=1
+W=1
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1500 100 0 0 {name=l13 lab=DELAYB}
+C {devices/lab_pin.sym} 1540 70 0 1 {name=l14 lab=DELAYED}
+C {devices/lab_pin.sym} 1540 130 0 1 {name=l15 lab=VSS}
+C {devices/lab_pin.sym} 1540 100 0 1 {name=l16 lab=VSS}
+T {DN1 is a weak pull-down (L = 4) on the 3 um2 gate of
+DP2 and DN2, so DELAYED rises 2 to 3 ns after ZERO.
+DP1 is strong, so DELAYED falls within about 0.3 ns.} 720 200 0 0 0.2 0.2 {}
+T {Pull-up enable} 700 480 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 600 0 0 {name=AP1
+L=0.15
+W=1
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 780 600 0 0 {name=l17 lab=ZERO}
+C {devices/lab_pin.sym} 820 570 0 1 {name=l18 lab=VDD}
+C {devices/lab_pin.sym} 820 630 0 1 {name=l19 lab=PULLB}
+C {devices/lab_pin.sym} 820 600 0 1 {name=l20 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 600 0 0 {name=AP2
+L=0.15
+W=1
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 600 0 0 {name=l21 lab=DELAYED}
+C {devices/lab_pin.sym} 1060 570 0 1 {name=l22 lab=VDD}
+C {devices/lab_pin.sym} 1060 630 0 1 {name=l23 lab=PULLB}
+C {devices/lab_pin.sym} 1060 600 0 1 {name=l24 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 600 0 0 {name=AN1
+L=0.15
+W=0.84
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1260 600 0 0 {name=l25 lab=ZERO}
+C {devices/lab_pin.sym} 1300 570 0 1 {name=l26 lab=PULLB}
+C {devices/lab_pin.sym} 1300 630 0 1 {name=l27 lab=NAND_MID}
+C {devices/lab_pin.sym} 1300 600 0 1 {name=l28 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1520 600 0 0 {name=AN2
+L=0.15
+W=0.84
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1500 600 0 0 {name=l29 lab=DELAYED}
+C {devices/lab_pin.sym} 1540 570 0 1 {name=l30 lab=NAND_MID}
+C {devices/lab_pin.sym} 1540 630 0 1 {name=l31 lab=VSS}
+C {devices/lab_pin.sym} 1540 600 0 1 {name=l32 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1760 600 0 0 {name=UP
+L=0.15
+W=2
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1740 600 0 0 {name=l33 lab=PULLB}
+C {devices/lab_pin.sym} 1780 570 0 1 {name=l34 lab=VDD}
+C {devices/lab_pin.sym} 1780 630 0 1 {name=l35 lab=PULL}
+C {devices/lab_pin.sym} 1780 600 0 1 {name=l36 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 600 0 0 {name=UN
+L=0.15
+W=1
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1980 600 0 0 {name=l37 lab=PULLB}
+C {devices/lab_pin.sym} 2020 570 0 1 {name=l38 lab=PULL}
+C {devices/lab_pin.sym} 2020 630 0 1 {name=l39 lab=VSS}
+C {devices/lab_pin.sym} 2020 600 0 1 {name=l40 lab=VSS}
+T {PULL is ZERO and DELAYED: it rises late on entry
+and falls at once on exit.} 720 700 0 0 0.2 0.2 {}
+T {Gate enable} 700 980 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1100 0 0 {name=OP1
+L=0.15
+W=2
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 780 1100 0 0 {name=l41 lab=ZERO}
+C {devices/lab_pin.sym} 820 1070 0 1 {name=l42 lab=VDD}
+C {devices/lab_pin.sym} 820 1130 0 1 {name=l43 lab=NOR_MID}
+C {devices/lab_pin.sym} 820 1100 0 1 {name=l44 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 1100 0 0 {name=OP2
+L=0.15
+W=2
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 1100 0 0 {name=l45 lab=DELAYED}
+C {devices/lab_pin.sym} 1060 1070 0 1 {name=l46 lab=NOR_MID}
+C {devices/lab_pin.sym} 1060 1130 0 1 {name=l47 lab=PASS}
+C {devices/lab_pin.sym} 1060 1100 0 1 {name=l48 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 1100 0 0 {name=ON1
 L=0.15
 W=0.42
 nf=1
@@ -20,24 +172,181 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 780 100 0 0 {name=l118 lab=ZERO}
-C {devices/lab_pin.sym} 820 70 0 1 {name=l119 lab=ZEROB}
-C {devices/lab_pin.sym} 820 130 0 1 {name=l120 lab=VSS}
-C {devices/lab_pin.sym} 820 100 0 1 {name=l121 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 100 0 0 {name=ZP
+C {devices/lab_pin.sym} 1260 1100 0 0 {name=l49 lab=ZERO}
+C {devices/lab_pin.sym} 1300 1070 0 1 {name=l50 lab=PASS}
+C {devices/lab_pin.sym} 1300 1130 0 1 {name=l51 lab=VSS}
+C {devices/lab_pin.sym} 1300 1100 0 1 {name=l52 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1520 1100 0 0 {name=ON2
 L=0.15
-W=0.84
+W=0.42
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1500 1100 0 0 {name=l53 lab=DELAYED}
+C {devices/lab_pin.sym} 1540 1070 0 1 {name=l54 lab=PASS}
+C {devices/lab_pin.sym} 1540 1130 0 1 {name=l55 lab=VSS}
+C {devices/lab_pin.sym} 1540 1100 0 1 {name=l56 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1760 1100 0 0 {name=XP
+L=0.15
+W=1
 nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1020 100 0 0 {name=l122 lab=ZERO}
-C {devices/lab_pin.sym} 1060 70 0 1 {name=l123 lab=VDD}
-C {devices/lab_pin.sym} 1060 130 0 1 {name=l124 lab=ZEROB}
-C {devices/lab_pin.sym} 1060 100 0 1 {name=l125 lab=VDD}
-T {ZI and ZP invert ZERO.} 720 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1520 100 0 0 {name=KU
+C {devices/lab_pin.sym} 1740 1100 0 0 {name=l57 lab=PASS}
+C {devices/lab_pin.sym} 1780 1070 0 1 {name=l58 lab=VDD}
+C {devices/lab_pin.sym} 1780 1130 0 1 {name=l59 lab=PASSB}
+C {devices/lab_pin.sym} 1780 1100 0 1 {name=l60 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1100 0 0 {name=XN
+L=0.15
+W=0.5
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1980 1100 0 0 {name=l61 lab=PASS}
+C {devices/lab_pin.sym} 2020 1070 0 1 {name=l62 lab=PASSB}
+C {devices/lab_pin.sym} 2020 1130 0 1 {name=l63 lab=VSS}
+C {devices/lab_pin.sym} 2020 1100 0 1 {name=l64 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2240 1100 0 0 {name=GN
+L=0.15
+W=0.5
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2220 1100 0 0 {name=l65 lab=VDD}
+C {devices/lab_pin.sym} 2260 1070 0 1 {name=l66 lab=PASSD}
+C {devices/lab_pin.sym} 2260 1130 0 1 {name=l67 lab=PASS}
+C {devices/lab_pin.sym} 2260 1100 0 1 {name=l68 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2480 1100 0 0 {name=GP
+L=0.15
+W=1
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2460 1100 0 0 {name=l69 lab=VSS}
+C {devices/lab_pin.sym} 2500 1070 0 1 {name=l70 lab=PASS}
+C {devices/lab_pin.sym} 2500 1130 0 1 {name=l71 lab=PASSD}
+C {devices/lab_pin.sym} 2500 1100 0 1 {name=l72 lab=VDD}
+T {PASS is neither ZERO nor DELAYED: it falls at once on
+entry and rises late on exit. GN and GP are an always-on
+pass gate sized like XP and XN, so PASSD lags PASS by
+about as much as PASSB does.} 720 1200 0 0 0.2 0.2 {}
+T {Gate drivers} 700 1480 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1600 0 0 {name=NP1
+L=0.15
+W=1
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 780 1600 0 0 {name=l73 lab=PASSB}
+C {devices/lab_pin.sym} 820 1570 0 1 {name=l74 lab=VDD}
+C {devices/lab_pin.sym} 820 1630 0 1 {name=l75 lab=NDRIVE_P}
+C {devices/lab_pin.sym} 820 1600 0 1 {name=l76 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 1600 0 0 {name=NP2
+L=1
+W=1
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 1600 0 0 {name=l77 lab=VSS}
+C {devices/lab_pin.sym} 1060 1570 0 1 {name=l78 lab=NDRIVE_P}
+C {devices/lab_pin.sym} 1060 1630 0 1 {name=l79 lab=NGATE}
+C {devices/lab_pin.sym} 1060 1600 0 1 {name=l80 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 1600 0 0 {name=NN1
+L=0.15
+W=0.5
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1260 1600 0 0 {name=l81 lab=PASSB}
+C {devices/lab_pin.sym} 1300 1570 0 1 {name=l82 lab=NDRIVE_N}
+C {devices/lab_pin.sym} 1300 1630 0 1 {name=l83 lab=VSS}
+C {devices/lab_pin.sym} 1300 1600 0 1 {name=l84 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1520 1600 0 0 {name=NN2
+L=1
+W=0.5
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1500 1600 0 0 {name=l85 lab=VDD}
+C {devices/lab_pin.sym} 1540 1570 0 1 {name=l86 lab=NGATE}
+C {devices/lab_pin.sym} 1540 1630 0 1 {name=l87 lab=NDRIVE_N}
+C {devices/lab_pin.sym} 1540 1600 0 1 {name=l88 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1760 1600 0 0 {name=PP1
+L=0.15
+W=1
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1740 1600 0 0 {name=l89 lab=PASSD}
+C {devices/lab_pin.sym} 1780 1570 0 1 {name=l90 lab=VDD}
+C {devices/lab_pin.sym} 1780 1630 0 1 {name=l91 lab=PDRIVE_P}
+C {devices/lab_pin.sym} 1780 1600 0 1 {name=l92 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 1600 0 0 {name=PP2
+L=1
+W=1
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1980 1600 0 0 {name=l93 lab=VSS}
+C {devices/lab_pin.sym} 2020 1570 0 1 {name=l94 lab=PDRIVE_P}
+C {devices/lab_pin.sym} 2020 1630 0 1 {name=l95 lab=PGATE}
+C {devices/lab_pin.sym} 2020 1600 0 1 {name=l96 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2240 1600 0 0 {name=PN1
+L=0.15
+W=0.5
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2220 1600 0 0 {name=l97 lab=PASSD}
+C {devices/lab_pin.sym} 2260 1570 0 1 {name=l98 lab=PDRIVE_N}
+C {devices/lab_pin.sym} 2260 1630 0 1 {name=l99 lab=VSS}
+C {devices/lab_pin.sym} 2260 1600 0 1 {name=l100 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2480 1600 0 0 {name=PN2
+L=2
+W=0.42
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2460 1600 0 0 {name=l101 lab=VDD}
+C {devices/lab_pin.sym} 2500 1570 0 1 {name=l102 lab=PGATE}
+C {devices/lab_pin.sym} 2500 1630 0 1 {name=l103 lab=PDRIVE_N}
+C {devices/lab_pin.sym} 2500 1600 0 1 {name=l104 lab=VSS}
+T {NP2, NN2, PP2 and PN2 are long, so they limit the current into the
+gates of TN and TP. On entry both gates then swing in about 1.5 ns,
+together and in opposite directions, and most of their charge cancels
+at the pin. PGATE's limiters are weaker than NGATE's because TP is
+smaller than TN. On exit NP2 lets NGATE rise more slowly than PGATE
+falls, so the gate's coupling into the pin lands while TP is already
+charging the cascode's drain from the pin. The switching devices sit
+at the rails, so their own gate coupling stays off NGATE and PGATE.} 720 1700 0 0 0.2 0.2 {}
+T {Keep-alive} 700 1980 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 2100 0 0 {name=KU
 L=4
 W=64
 nf=1
@@ -45,11 +354,11 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1500 100 0 0 {name=l126 lab=VBN}
-C {devices/lab_pin.sym} 1540 70 0 1 {name=l127 lab=KD}
-C {devices/lab_pin.sym} 1540 130 0 1 {name=l128 lab=VSS}
-C {devices/lab_pin.sym} 1540 100 0 1 {name=l129 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1760 100 0 0 {name=KS
+C {devices/lab_pin.sym} 780 2100 0 0 {name=l105 lab=VBN}
+C {devices/lab_pin.sym} 820 2070 0 1 {name=l106 lab=KD}
+C {devices/lab_pin.sym} 820 2130 0 1 {name=l107 lab=VSS}
+C {devices/lab_pin.sym} 820 2100 0 1 {name=l108 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 2100 0 0 {name=KS
 L=0.15
 W=8
 nf=1
@@ -57,15 +366,17 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1740 100 0 0 {name=l130 lab=ZERO}
-C {devices/lab_pin.sym} 1780 70 0 1 {name=l131 lab=SUM}
-C {devices/lab_pin.sym} 1780 130 0 1 {name=l132 lab=KD}
-C {devices/lab_pin.sym} 1780 100 0 1 {name=l133 lab=VSS}
+C {devices/lab_pin.sym} 1020 2100 0 0 {name=l109 lab=PULL}
+C {devices/lab_pin.sym} 1060 2070 0 1 {name=l110 lab=SUM}
+C {devices/lab_pin.sym} 1060 2130 0 1 {name=l111 lab=KD}
+C {devices/lab_pin.sym} 1060 2100 0 1 {name=l112 lab=VSS}
 T {At code 0, KU and KS sink 32 uA from SUM.
 The loop then stays near its operating point
 and the first code after 0 is a small-signal
-step.} 1440 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2240 100 0 0 {name=PK
+step. KS follows the pull-up, so the keep-alive
+flows only while PK can supply it.} 720 2200 0 0 0.2 0.2 {}
+T {Pin gate and pull-up} 700 2480 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 2600 0 0 {name=PK
 L=0.15
 W=4
 nf=1
@@ -73,11 +384,11 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2220 100 0 0 {name=l134 lab=ZERO}
-C {devices/lab_pin.sym} 2260 70 0 1 {name=l135 lab=VDD}
-C {devices/lab_pin.sym} 2260 130 0 1 {name=l136 lab=CD}
-C {devices/lab_pin.sym} 2260 100 0 1 {name=l137 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2480 100 0 0 {name=TN
+C {devices/lab_pin.sym} 780 2600 0 0 {name=l113 lab=PULL}
+C {devices/lab_pin.sym} 820 2570 0 1 {name=l114 lab=VDD}
+C {devices/lab_pin.sym} 820 2630 0 1 {name=l115 lab=CD}
+C {devices/lab_pin.sym} 820 2600 0 1 {name=l116 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 2600 0 0 {name=TN
 L=0.15
 W=40
 nf=1
@@ -85,23 +396,27 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2460 100 0 0 {name=l138 lab=ZEROB}
-C {devices/lab_pin.sym} 2500 70 0 1 {name=l139 lab=IOUT}
-C {devices/lab_pin.sym} 2500 130 0 1 {name=l140 lab=CD}
-C {devices/lab_pin.sym} 2500 100 0 1 {name=l141 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2720 100 0 0 {name=TP
+C {devices/lab_pin.sym} 1020 2600 0 0 {name=l117 lab=NGATE}
+C {devices/lab_pin.sym} 1060 2570 0 1 {name=l118 lab=IOUT}
+C {devices/lab_pin.sym} 1060 2630 0 1 {name=l119 lab=CD}
+C {devices/lab_pin.sym} 1060 2600 0 1 {name=l120 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 2600 0 0 {name=TP
 L=0.15
-W=40
+W=16
 nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2700 100 0 0 {name=l142 lab=ZERO}
-C {devices/lab_pin.sym} 2740 70 0 1 {name=l143 lab=CD}
-C {devices/lab_pin.sym} 2740 130 0 1 {name=l144 lab=IOUT}
-C {devices/lab_pin.sym} 2740 100 0 1 {name=l145 lab=VDD}
+C {devices/lab_pin.sym} 1260 2600 0 0 {name=l121 lab=PGATE}
+C {devices/lab_pin.sym} 1300 2570 0 1 {name=l122 lab=CD}
+C {devices/lab_pin.sym} 1300 2630 0 1 {name=l123 lab=IOUT}
+C {devices/lab_pin.sym} 1300 2600 0 1 {name=l124 lab=VDD}
 T {At code 0, PK feeds the keep-alive current into the
 drain of OC from VDD while TN and TP isolate IOUT,
-so code 0 sinks nothing. TN and TP form a transmission
-gate because the pin spans 0.7 V to VDD - 0.2 V.} 2160 200 0 0 0.2 0.2 {}
+so code 0 sinks nothing. TN carries the current at
+the low end of the pin window, where the cascode has
+0.15 V to spare, so it stays wide (W = 40). TP carries
+it only with the pin near VDD, where the cascode has
+more than 0.7 V to spare, so W = 16 is enough and
+injects less charge.} 720 2700 0 0 0.2 0.2 {}

@@ -30,3 +30,24 @@ Runs: `signoff sim signoff/shirova.toml exits --corner CORNER -j 1` for tt, ss_c
 | 255 to 0 | 0.00 | 327.0 | 0.797 | 0.00 | 271.7 | 0.785 | 0.00 | 326.1 | 0.783 |
 
 Entering code 0 from a low code sources 70 to 100 uA for about half a nanosecond. A scratch run at tt with the park cell's nodes saved shows that the pull-up is still off at that time, because with the pin at 1.5 V its source sits too high for its gate. The current is the charge of the gate's PMOS (W = 40 um), whose gate is ZERO itself with a 1 ns edge, while the NMOS gate follows one inverter later and cancels none of it. Leaving code 0 sinks 420 to 830 uA for about 0.2 ns, as the pin's charge fills the cascode's drain from its parked 0.94 V up to the pin's 1.5 V (about 0.2 pC).
+
+### After break-before-make
+
+The park cell now derives its own enables from ZERO. A weak inverter (L = 4) delays ZERO's rise, and a NAND and a NOR of ZERO and its delayed copy give the pull-up enable PULL, which rises about 3 ns after ZERO and falls at once, and the gate enable PASS, which falls at once and rises late. Long limiting devices drive the gates of the transmission gate, so they swing in 1 to 2 ns, within about a nanosecond of each other, and their charge largely cancels at the pin. The keep-alive sink follows PULL, and the gate's PMOS is 16 um wide instead of 40 um, because it conducts only with the pin near VDD, where the cascode has headroom to spare.
+
+Runs: `signoff sim signoff/shirova.toml exits --corner CORNER -j 1` for tt, ss_cold and ff_hot, one after the other, with the park cell of the commit that adds this section.
+
+| Step | tt sourced (uA) | tt sunk (uA) | tt charge (pC) | ss_cold sourced (uA) | ss_cold sunk (uA) | ss_cold charge (pC) | ff_hot sourced (uA) | ff_hot sunk (uA) | ff_hot charge (pC) |
+|---|---|---|---|---|---|---|---|---|---|
+| 0 to 1 | 2.70 | 255.0 | 0.161 | 4.26 | 274.3 | 0.200 | 4.27 | 196.0 | 0.151 |
+| 1 to 0 | 1.07 | 19.7 | 0.020 | 1.24 | 17.6 | 0.023 | 9.55 | 14.8 | 0.017 |
+| 0 to 16 | 2.64 | 272.0 | 0.247 | 1.53 | 292.7 | 0.313 | 4.30 | 202.0 | 0.196 |
+| 16 to 0 | 0.93 | 35.0 | 0.079 | 0.95 | 32.2 | 0.083 | 0.50 | 29.5 | 0.074 |
+| 0 to 128 | 2.45 | 364.6 | 0.883 | 1.13 | 424.1 | 1.097 | 4.26 | 245.2 | 0.723 |
+| 128 to 0 | 5.45 | 163.3 | 0.437 | 1.15 | 167.9 | 0.435 | 7.92 | 128.1 | 0.438 |
+| 0 to 255 | 2.46 | 418.8 | 1.717 | 1.03 | 521.0 | 1.949 | 4.32 | 252.4 | 1.923 |
+| 255 to 0 | 4.08 | 297.4 | 0.886 | 0.89 | 294.1 | 0.871 | 10.80 | 255.3 | 0.887 |
+
+The peak sourced current falls from 70 to 100 uA to at most 11 uA, and the peak sunk on leaving code 0 from 420 to 830 uA to 200 to 520 uA. What is left is the charge of the gate's own devices, which no longer cancels exactly (TN is 40 um, TP 16 um). Scratch runs of the whole exits sequence at ss_cold and ff_hot, with the pull-up's and the gate's drain currents saved, found no instant at which both carried more than 0.1 uA, so no current reaches the pin from VDD there. With the earlier park cell the same runs found both on together on 255 to 0, with the pin near 0.73 V (up to 26 uA at ss_cold and 68 uA at ff_hot), which the pin figure hides because 255 uA is still flowing. The settling times of the exits bench move by at most 3.4 ns, except 0 to 1 and 0 to 128 at ss_cold, which settle faster (28.5 to 10.9 ns and 82.4 to 57.2 ns). The sampled errors move by at most 0.0014 LSB.
+
+The full-scale sweep `signoff sim signoff/shirova.toml fullscale --corner tt,ss_cold,ff_hot -j 1` was run with TP at 16 um before the gate drivers got their final lengths, which do not change DC. It met fs_change (at most 0.0001 LSB) and fs_error (at most 0.069 %). The dac bench (`signoff sim signoff/shirova.toml dac --corner tt -j 1`) met function_typical and function (0.405 LSB) and function_against_dc (0.315 LSB), against 0.402 and 0.312 LSB before.
