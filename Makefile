@@ -51,7 +51,7 @@ test: all
 dac-tt: all
 	signoff sim signoff/shirova.toml dac --corner tt --out build/signoff/dac-tt
 
-# records outside CI: exits from code 0, crossings and power-up, into doc/records.md
+# records outside CI: the crossings, exits and power-up, into the run log
 records: all
 	bash benches/records.sh
 

@@ -56,7 +56,7 @@ passives high) and ff_hot (1.9 V, 125 C, passives low). The worst corner is name
 The rows that the specification holds to the extracted core are judged on the schematic until the
 core is drawn. From a supply ramp, full scale settles within 0.5 LSB 5.7 us after VDD reaches 1.7 V
 at ss_cold with IREF already applied, and 12.6 us after it at ff_hot when IREF arrives 6 us late
-(schematic, `make records`, in `doc/records.md`). The whole-circuit benches wait 8.5 us. What is not met or not built yet is listed in `signoff/pending`, with its reason.
+(schematic, `make records`, in the records outside CI). The whole-circuit benches wait 8.5 us. What is not met or not built yet is listed in `signoff/pending`, with its reason.
 
 ## Getting started
 
@@ -74,8 +74,11 @@ Pass the tests (builds the netlists and the logic first):
     make test
 
 `make signoff` runs `signoff run` on every configuration in `signoff/`, as CI does, and
-`make records` takes the runs that CI does not (exits from code 0 and full-scale sweeps at the
-crossing corners, power-up with IREF before and after VDD) into `doc/records.md`.
+`make records` makes the runs that CI does not: each block's shortest bench at the crossing
+corners of `records/crossings.toml` (full scale, loop gain at codes 1, 16 and 255 at both pin
+ends, 127 to 128, exits from code 0, the dac sequence with its large steps, power-up), and the
+exits and power-up benches at the locked corners. It writes every figure into the run log beside
+the records, and fails when any run fails.
 
 ## Layout of the repository
 
