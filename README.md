@@ -78,7 +78,7 @@ Pass the tests (builds the netlists and the logic first):
 corners of `records/crossings.toml` (full scale, loop gain at codes 1, 16 and 255 at both pin
 ends, 127 to 128, exits from code 0, the dac sequence with its large steps, power-up), and the
 exits and power-up benches at the locked corners. It writes every figure into the run log beside
-the records, and fails when any run fails.
+the records, and fails when a run cannot measure. `bash benches/records.sh report` rewrites the log from the last runs.
 
 ## Layout of the repository
 

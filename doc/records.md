@@ -51,3 +51,39 @@ Runs: `signoff sim signoff/shirova.toml exits --corner CORNER -j 1` for tt, ss_c
 The peak sourced current falls from 70 to 100 uA to at most 11 uA, and the peak sunk on leaving code 0 from 420 to 830 uA to 200 to 520 uA. What is left is the charge of the gate's own devices, which no longer cancels exactly (TN is 40 um, TP 16 um). Scratch runs of the whole exits sequence at ss_cold and ff_hot, with the pull-up's and the gate's drain currents saved, found no instant at which both carried more than 0.1 uA, so no current reaches the pin from VDD there. With the earlier park cell the same runs found both on together on 255 to 0, with the pin near 0.73 V (up to 26 uA at ss_cold and 68 uA at ff_hot), which the pin figure hides because 255 uA is still flowing. The settling times of the exits bench move by at most 3.4 ns, except 0 to 1 and 0 to 128 at ss_cold, which settle faster (28.5 to 10.9 ns and 82.4 to 57.2 ns). The sampled errors move by at most 0.0014 LSB.
 
 The full-scale sweep `signoff sim signoff/shirova.toml fullscale --corner tt,ss_cold,ff_hot -j 1` was run with TP at 16 um before the gate drivers got their final lengths, which do not change DC. It met fs_change (at most 0.0001 LSB) and fs_error (at most 0.069 %). The dac bench (`signoff sim signoff/shirova.toml dac --corner tt -j 1`) met function_typical and function (0.405 LSB) and function_against_dc (0.315 LSB), against 0.402 and 0.312 LSB before.
+
+## Crossings
+
+The locked corners hold each process at its own extremes of supply, temperature and passives. The crossings mix them, and are defined in `records/crossings.toml`, outside signoff/, so CI does not run them:
+
+| Corner | Process | VDD (V) | Temperature (C) | Resistors and capacitors |
+|---|---|---|---|---|
+| ss_hot | ss | 1.7 | 125 | high |
+| ff_hot_low_supply | ff | 1.7 | 125 | low |
+| ss_cold_high_supply | ss | 1.9 | -40 | high |
+| ss_cold_low_passives | ss | 1.7 | -40 | low |
+| ff_hot_high_passives | ff | 1.9 | 125 | high |
+
+`make records` runs each block's shortest bench at every crossing, two runs at a time with one core each: fullscale, loop at codes 1, 16 and 255 with the pin at both ends, step, exits, dac and power-up with IREF before and after VDD. It also runs exits and power-up at the locked corners. Every printed figure goes into the generated run log (Records outside CI, run log), and the script fails when a run cannot measure.
+
+Run: `make records` at commit 916056a, whose park cell is the one above. The table gives the deciding figures of each crossing. fs_change reads 0 where the change is below the bench's resolution of 0.1 nA. The dac figures are against code x IREF/8 (code_error) and against each code's DC current (dc_error), and the nine large steps of the dac sequence are 0 to 255, 255 to 0, 1 to 255 (twice), 255 to 1 (twice), 15 to 255, 1 to 128 and 2 to 192. Each is timed from its clock edge to its last entry into the band, and one still outside the band at its sample is not settled.
+
+| Corner | fs_change (LSB) | fs_error (%) | least PM (deg) | PM at code 1 (deg) | 127 to 128 (ns) | exits: most sourced (uA) | exits: slowest (ns) | code_error (LSB) | dc_error (LSB) | slowest large step to 0.5 LSB (ns) | large steps within 0.1 LSB | power-up, IREF first / late (us) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_hot | 0 | 0.0310 | 74.7 (code 1, pin high) | 74.7 | 10.8 | 2.49 | 158.1 | 1.169 | 1.090 | 950, not settled (step 25) | 3 of 9 | 4.17 / 12.63 |
+| ff_hot_low_supply | 0 | 0.0104 | 66.0 (code 1, pin high) | 66.0 | 10.6 | 6.78 | 353.3 | 1.643 | 1.616 | 950, not settled (step 25) | 3 of 9 | 3.88 / 12.28 |
+| ss_cold_high_supply | 0 | 0.0442 | 84.6 (code 1, pin high) | 84.6 | 8.4 | 3.81 | 106.0 | 0.280 | 0.167 | 515 (step 27) | 7 of 9 | 5.98 / 11.97 |
+| ss_cold_low_passives | 0 | 0.0551 | 69.0 (code 1, pin high) | 69.0 | 4.6 | 2.70 | 82.8 | 0.304 | 0.164 | 506 (step 27) | 6 of 9 | 5.49 / 11.47 |
+| ff_hot_high_passives | 0.0001 | 0.0098 | 78.0 (code 1, pin high) | 78.0 | 11.4 | 11.61 | 186.9 | 1.816 | 1.791 | 950, not settled (step 25) | 3 of 9 | 4.01 / 12.84 |
+
+Every row held at every crossing except the dac bench's, which missed at the three hot crossings:
+
+| Corner | function (at most 1 LSB) | function_against_dc (at most 0.5 LSB) | Worst sample | Large steps outside 0.5 LSB at their sample |
+|---|---|---|---|---|
+| ss_hot | 1.169 | 1.090 | 27, 1 to 255: 256.17 uA against 255.08 uA at DC | 1 to 255 (samples 25 and 27) |
+| ff_hot_low_supply | 1.643 | 1.616 | 27, 1 to 255: 256.64 uA against 255.03 uA at DC | 1 to 255 (25 and 27), 2 to 192 (33) |
+| ff_hot_high_passives | 1.816 | 1.791 | 27, 1 to 255: 256.82 uA against 255.03 uA at DC | 1 to 255 (25 and 27), 2 to 192 (33) |
+
+These are the slow recovery of VGU after a large step from a low code, found at ff_hot in the review of the first circuit (RV1), and their fix belongs to the core. The cold crossings pass with at least 0.33 LSB to spare. The row function_typical is held at tt alone and is judged at a crossing only because `--corner` replaces each row's corners, so its miss there means nothing of its own.
+
+The loop keeps at least 66 degrees of margin at every crossing, the least at code 1 with the pin at its high end at ff_hot_low_supply. Full scale settles within 0.5 LSB by 6.0 us after VDD reaches 1.7 V when IREF is there first, and by 12.8 us when IREF arrives 6 us after VDD. The exits bench sources at most 11.6 uA (ff_hot_high_passives, 255 to 0).
