@@ -34,9 +34,9 @@ the way in `doc/failures.md`.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), from `signoff run
-signoff/shirova.toml` on this repository, at the corners tt (1.8 V, 27 C), ss_cold (1.7 V, −40 C,
-passives high) and ff_hot (1.9 V, 125 C, passives low). The worst corner is named.
+Every figure below is from `signoff run signoff/shirova.toml` on this repository with the core's
+schematic, made before the large-step boost was added, at the corners tt (1.8 V, 27 C), ss_cold (1.7 V,
+−40 C, passives high) and ff_hot (1.9 V, 125 C, passives low). The worst corner is named.
 
 | Row | Limit | Result | Corner |
 |---|---|---|---|
@@ -53,15 +53,30 @@ passives high) and ff_hot (1.9 V, 125 C, passives low). The worst corner is name
 | Routed logic: violations, antenna, setup and hold slack | 0, 0, ≥ 0, ≥ 0 | 0, 0, 496 ns, 0.22 ns | slow and fast Liberty |
 | INL at 3 sigma, model agreement, SFDR | | not built | |
 
-The rows that the specification holds to the extracted core are judged on the schematic until the
-core is drawn. From a supply ramp, full scale settles within 0.5 LSB 5.7 us after VDD reaches 1.7 V
-at ss_cold with IREF already applied, and 12.6 us after it at ff_hot when IREF arrives 6 us late
+The configuration now simulates the extracted core inside the schematic array, park cell, dump
+follower and drivers. So far that has been run with `signoff sim` for the benches below, against the
+same runs with `--schematic`.
+
+| Row | Limit | Extracted core | Schematic core | Corner |
+|---|---|---|---|---|
+| Full-scale change over the pin window | ≤ 0.1 LSB | 0 (resolution 0.0001 LSB) | 0 (resolution 0.0001 LSB) | tt |
+| Systematic full-scale error at 1.2 V | ≤ 0.3 % | 0.071 % | 0.035 % | tt |
+| 127 to 128 settling | ≤ 400 ns | 6.0 ns | 9.4 ns | tt |
+| Phase margin, codes 16 and 255, both pin ends | ≥ 55 deg | 91.4 deg | 96.2 deg | tt |
+| Phase margin, codes 16 and 255, both pin ends | ≥ 55 deg | 79.2 deg | 85.2 deg | ff_hot |
+| Phase margin at code 1 (project row) | ≥ 55 deg | 71.6 deg | 76.4 deg | tt |
+| Phase margin at code 1 (project row) | ≥ 55 deg | 62.7 deg | 65.5 deg | ff_hot |
+
+The drawn core also passes its own configuration, `signoff/shirova_core.toml`, which is described
+in `doc/layout.md` together with the reference drain offset that the extraction shows.
+
+From a supply ramp, full scale settles within 0.5 LSB 5.7 us after VDD reaches 1.7 V at ss_cold with IREF already applied, and 12.6 us after it at ff_hot when IREF arrives 6 us late
 (schematic, `make records`, in the records outside CI). The whole-circuit benches wait 8.5 us. What is not met or not built yet is listed in `signoff/pending`, with its reason.
 
 ## Getting started
 
 The machine needs the sign-off command `signoff`, ngspice with its XSPICE d_cosim and Icarus
-(`ivlng`), xschem, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, and
+(`ivlng`), xschem, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, and
 the sky130A kit in `$PDK_ROOT`. Only a `SIGNOFF PASS` from `signoff run` is signed off.
 
 Run the main job, the whole circuit's code sequence at the typical corner, which prints each code
@@ -85,6 +100,7 @@ the records, and fails when a run cannot measure. `bash benches/records.sh repor
 | Folder | Contents |
 |---|---|
 | `cells/` | xschem schematics of the four analog leaf cells, and the array's generator |
+| `layout/` | the script that draws the core in Magic, and the one that renders its picture |
 | `spice/` | hand-written levels above the cells: `shirova_analog` and the top `shirova` with the logic |
 | `rtl/`, `tb/`, `flow/` | the register and decoder, its self-checking Icarus testbench, and the stock OpenROAD flow |
 | `benches/` | ngspice decks, their stimulus generators and the measurements that read their output |
