@@ -1,6 +1,6 @@
 # Records outside CI
 
-These are schematic runs of `signoff sim` that CI does not make. Each is named by its command line and the commit that it ran on, so it can be repeated.
+These are runs of `signoff sim` that CI does not make. Each is named by its command line and the commit that it ran on, so it can be repeated. Up to the last section the core is its schematic, and in the last section it is the extracted drawn core with the large-step boost.
 
 ## Glitches into and out of code 0
 
@@ -87,3 +87,31 @@ Every row held at every crossing except the dac bench's, which missed at the thr
 These are the slow recovery of VGU after a large step from a low code, found at ff_hot in the review of the first circuit (RV1), and their fix belongs to the core. The cold crossings pass with at least 0.33 LSB to spare. The row function_typical is held at tt alone and is judged at a crossing only because `--corner` replaces each row's corners, so its miss there means nothing of its own.
 
 The loop keeps at least 66 degrees of margin at every crossing, the least at code 1 with the pin at its high end at ff_hot_low_supply. Full scale settles within 0.5 LSB by 6.0 us after VDD reaches 1.7 V when IREF is there first, and by 12.8 us when IREF arrives 6 us after VDD. The exits bench sources at most 11.6 uA (ff_hot_high_passives, 255 to 0).
+
+## With the extracted core and its large-step boost
+
+After the merge of the drawn core with the boost for large steps from low codes (commit bcbab89), the main configuration simulates the extracted core. The dac bench was run again at ff_hot and at the three hot crossings, and the exits bench at the locked corners, two runs at a time (`signoff sim CONFIGURATION dac --corner CORNER -j 1`, and likewise exits). The runs of `make records` above were not repeated.
+
+| Corner | function (at most 1 LSB) | function_against_dc (at most 0.5 LSB) | Slowest large step to 0.5 LSB (ns) |
+|---|---|---|---|
+| ff_hot | 0.301 | 0.298 | 554 |
+| ss_hot | 0.462 | 0.252 | 584 |
+| ff_hot_low_supply | 0.435 | 0.323 | 717 |
+| ff_hot_high_passives | 0.400 | 0.294 | 671 |
+
+Every large step now settles within 0.5 LSB of its DC current before its sample at these corners, so the dac rows that the crossings missed are met. Steps up from codes 1, 2 and 15 still end outside 0.1 LSB at some of these corners.
+
+The park cell keeps its figures with the extracted core:
+
+| Step | tt sourced (uA) | tt sunk (uA) | tt charge (pC) | ss_cold sourced (uA) | ss_cold sunk (uA) | ss_cold charge (pC) | ff_hot sourced (uA) | ff_hot sunk (uA) | ff_hot charge (pC) |
+|---|---|---|---|---|---|---|---|---|---|
+| 0 to 1 | 2.77 | 307.9 | 0.228 | 2.51 | 320.1 | 0.283 | 4.40 | 232.1 | 0.191 |
+| 1 to 0 | 0.29 | 18.1 | 0.019 | 0.55 | 17.1 | 0.022 | 8.25 | 13.3 | 0.016 |
+| 0 to 16 | 2.73 | 320.2 | 0.284 | 1.38 | 335.2 | 0.374 | 4.43 | 234.7 | 0.226 |
+| 16 to 0 | 0.35 | 33.7 | 0.077 | 0.49 | 31.2 | 0.081 | 0.17 | 27.6 | 0.073 |
+| 0 to 128 | 2.55 | 409.0 | 1.044 | 1.14 | 440.1 | 1.163 | 4.38 | 282.6 | 0.989 |
+| 128 to 0 | 2.66 | 165.2 | 0.436 | 0.66 | 171.5 | 0.435 | 3.84 | 128.1 | 0.432 |
+| 0 to 255 | 2.53 | 467.8 | 2.248 | 1.03 | 528.8 | 2.358 | 4.41 | 321.1 | 2.314 |
+| 255 to 0 | 1.83 | 297.9 | 0.884 | 0.31 | 294.3 | 0.870 | 6.04 | 255.1 | 0.879 |
+
+The exits bench now settles more slowly from code 0 at ff_hot (0 to 1 in 145 ns, 0 to 255 in 213 ns), and 0 to 255 at ss_cold ends 0.41 LSB from 255 uA at its sample, against 0.29 LSB with the schematic core. An exits run at ss_cold on the same tree with the earlier park cell gave 0.41 LSB as well (and 82 uA sourced on 1 to 0), so the change comes with the core, not with the park cell.
