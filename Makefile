@@ -60,7 +60,8 @@ test: all
 
 # main job: the whole circuit's code sequence at the typical corner
 dac-tt: all
-	signoff sim signoff/shirova.toml dac --corner tt --out build/signoff/dac-tt
+	signoff sim signoff/shirova.toml dac --corner tt --out build/signoff/dac-tt; status=$$?; \
+	python3 benches/dac_table.py build/signoff/dac-tt/spec/dac/tt/command.log && exit $$status
 
 # records outside CI: the crossings, exits and power-up, into the run log
 records: all

@@ -79,10 +79,13 @@ The machine needs the sign-off command `signoff`, ngspice with its XSPICE d_cosi
 (`ivlng`), xschem, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, and
 the sky130A kit in `$PDK_ROOT`. Only a `SIGNOFF PASS` from `signoff run` is signed off.
 
-Run the main job, the whole circuit's code sequence at the typical corner, which prints each code
-against its output current:
+Run the main job, the whole circuit's code sequence at the typical corner:
 
     make dac-tt
+
+After `signoff sim` and its row lines, it prints a table of every sample of the sequence (code,
+output current, the same code's DC current, and the error against each in LSB), the worst of each,
+and the settling times of the large steps, from the run's own log in `build/signoff/dac-tt/`.
 
 Pass the tests (builds the netlists and the logic first):
 
