@@ -73,7 +73,7 @@ in `doc/layout.md` together with the reference drain offset that the extraction 
 From a supply ramp, full scale settles within 0.5 LSB at most 3.5 us after VDD reaches 1.7 V when
 IREF has been applied 25 us earlier and has pulled its pin to the top of its compliance, and at most
 11.1 us after it when IREF arrives 6 us after the ramp began (ff_hot in both cases; extracted core,
-`make records`, in `doc/records.md`). The whole-circuit benches wait 8.5 us. What is not met or not built yet is listed in `signoff/pending`, with its reason.
+`make records`, in the records outside CI). The whole-circuit benches wait 8.5 us. What is not met or not built yet is listed in `signoff/pending`, with its reason.
 
 ## Getting started
 
@@ -81,19 +81,25 @@ The machine needs the sign-off command `signoff`, ngspice with its XSPICE d_cosi
 (`ivlng`), xschem, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, and
 the sky130A kit in `$PDK_ROOT`. Only a `SIGNOFF PASS` from `signoff run` is signed off.
 
-Run the main job, the whole circuit's code sequence at the typical corner, which prints each code
-against its output current:
+Run the main job, the whole circuit's code sequence at the typical corner:
 
     make dac-tt
+
+After `signoff sim` and its row lines, it prints a table of every sample of the sequence (code,
+output current, the same code's DC current, and the error against each in LSB), the worst of each,
+and the settling times of the large steps, from the run's own log in `build/signoff/dac-tt/`.
 
 Pass the tests (builds the netlists and the logic first):
 
     make test
 
 `make signoff` runs `signoff run` on every configuration in `signoff/`, as CI does, and
-`make records` takes the runs that CI does not (exits from code 0 and full-scale sweeps at the
-crossing corners, the full-scale sweep's known answer, power-up with IREF before and after VDD, and
-the planted fault that removes the reference leg's switch copy) into `doc/records.md`.
+`make records` makes the runs that CI does not: each block's shortest bench at the crossing
+corners of `records/crossings.toml` (full scale, loop gain at codes 1, 16 and 255 at both pin
+ends, 127 to 128, exits from code 0, the dac sequence with its large steps, power-up), and the
+exits and power-up benches at the locked corners, with the full-scale sweep at tt with and
+without the 1 GOhm leak of its known answer. It writes every figure into the run log beside
+the records, and fails when a run cannot measure. `bash benches/records.sh report` rewrites the log from the last runs.
 
 ## Layout of the repository
 
