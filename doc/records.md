@@ -115,3 +115,72 @@ The park cell keeps its figures with the extracted core:
 | 255 to 0 | 1.83 | 297.9 | 0.884 | 0.31 | 294.3 | 0.870 | 6.04 | 255.1 | 0.879 |
 
 The exits bench now settles more slowly from code 0 at ff_hot (0 to 1 in 145 ns, 0 to 255 in 213 ns), and 0 to 255 at ss_cold ends 0.41 LSB from 255 uA at its sample, against 0.29 LSB with the schematic core. An exits run at ss_cold on the same tree with the earlier park cell gave 0.41 LSB as well (and 82 uA sourced on 1 to 0), so the change comes with the core, not with the park cell.
+
+## Known answer of the full-scale sweep
+
+The fullscale bench takes its change and output resistance from the sweep vectors in double precision. Its parameter `rleak` adds a resistor from IOUT to VSS, and 1 GOhm must add 0.9 nA (0.0009 LSB) over the pin window at tt, which runs from 0.7 to 1.6 V.
+
+Runs: `signoff sim signoff/shirova.toml fullscale --corner tt --samples 0 -j 1`, once as it is and once with `--at rleak=1e9`, at commit 87ed928 (extracted core). `make records` repeats both.
+
+| Run | fs_change (LSB) | Resolution (LSB) | Rout (MOhm) |
+|---|---|---|---|
+| As it is | 1.7952e-05 | 6.5176e-07 | 50133 |
+| 1 GOhm from IOUT to VSS | 9.1795e-04 | 6.5176e-07 | 980.44 |
+
+The leak adds 9.000e-04 LSB, or 0.900 nA, and the output resistance falls to that of 1 GOhm in parallel with 50 GOhm. The bench resolves 6.5e-07 LSB (0.65 pA), twice the largest difference between its base sweep and the sweep at ten times tighter tolerances.
+
+## Power-up with IREF first
+
+The earlier power-up bench applied IREF as the VDD ramp began, through a source whose compliance ended at VDD. Its pin stayed near 10 mV while VGU's gate capacitance charged, so IREF was fully on once VDD passed about 0.085 V, and IREF "before" VDD was in effect IREF with VDD. At tt, on the schematic core before the core was drawn, feeding that IREF from a supply of its own changed the settling only from 6.02 to 6.00 us. The crossing figures above come from that bench. IREF now has a supply of its own, up within 50 ns, and the VDD ramp starts `iref_lead` later (25 us unless set; a negative lead applies IREF after the ramp began). In 25 us IREF charges VGU until its pin reaches the top of its compliance while VDD is still at 0 V.
+
+Runs: `signoff sim signoff/shirova.toml powerup --corner CORNER --at iref_lead=LEAD --samples 0 -j 1` at commit 87ed928 (extracted core), with LEAD 25e-6 and -6e-6. The power-up time runs from VDD reaching 1.7 V until full scale stays within 0.5 LSB.
+
+| Corner | IREF 25 us first: VDD at 90 % of IREF (V) | Pin as VDD passes 0.1 V (V) | Power-up (us) | IREF 6 us after the ramp began: power-up (us) | Final current (uA) |
+|---|---|---|---|---|---|
+| tt | 0 | 1.8 | 2.87 | 10.77 | 255.18 |
+| ss_cold | 0 | 1.7 | 2.47 | 10.45 | 255.33 |
+| ff_hot | 0 | 1.9 | 3.54 | 11.12 | 255.06 |
+
+With IREF first, the units start from a VGU at the top of IREF's compliance. Once VDD has reached 1.7 V the pin sinks a peak of 0.90 mA (ss_cold) to 1.86 mA (ff_hot), and stays above 300 uA for 0.7 to 1.2 us, which a load sees as a pulse of up to seven times full scale. While VDD is still at 0 V, the bench's pin source at 1.2 V drives 3.3 to 6.6 mA into IOUT. We take this to be the drain junction of the park cell's PMOS gate device, the only p-type device on IOUT, whose well sits at VDD. A load that holds the pin up before VDD is applied would do the same.
+
+## Reference leg without its switch copy
+
+Case DR3 of the design review expected the missing switch drop in the reference leg to cost 0.3 to 1.3 % of full scale with SUM near 0.2 V. The planted fault `tests/faults/reference_switch_copy_removed.patch` deletes RS and puts the four reference cascode devices straight on the reference drains. It is not among the configuration's faults, because it fails no row.
+
+Runs: a copy of the project at commit 87ed928 with the patch applied (`patch -p1`) and `make netlist` rerun, then `signoff sim signoff/shirova.toml fullscale --corner CORNER --schematic --samples 0 -j 1` in the copy and in the project. The patch changes the schematic core, so both sides run with `--schematic`. Every error below is positive.
+
+| Corner | SUM (V) | fs_error (%) | fs_error without the copy (%) | Unit minus reference drain (mV) | The same without the copy (mV) |
+|---|---|---|---|---|---|
+| tt | 0.465 | 0.095 | 0.079 | 7.8 | 5.1 |
+| ss_cold | 0.538 | 0.153 | 0.127 | 14.4 | 10.7 |
+| ff_hot | 0.376 | 0.043 | 0.030 | 0.13 | -2.3 |
+
+Without the copy the reference drains rise by the switch drop, 2.4 to 3.6 mV. At tt and ss_cold they already sit 7.8 and 14.4 mV below the unit drains, so the fault brings the two closer and lowers the error by 0.013 to 0.026 %. The worst error with the fault is 0.127 % at ss_cold, well inside the 0.3 % limit, so with SUM at 0.375 V or more the case of DR3 does not arise.
+
+## Unit mismatch
+
+The unit_mismatch bench (project row unit_mismatch, at most 1.2 % at every corner) places 64 unit cells on the VGU of the core. Each cell (`shirova_unit`) is an array unit, W = 8 and L = 6, with a switch pair of its own at the array's 0.5 um per unit. Every switch is on and every drain is held at SUM's level by a voltage-controlled source that copies SUM. The core's loop stays closed, with an ideal 255 uA sink standing in for the array. The deck switches the kit's mismatch on (MC_MM_SWITCH) and resets, so the draw follows the run's seed option (1), and it prints the sample sigma of the 64 currents over their mean.
+
+Runs: `signoff sim signoff/shirova.toml unit_mismatch -j 1` at commit 87ed928.
+
+| Corner | SUM (V) | Mean current (uA) | Sigma over mean (%) |
+|---|---|---|---|
+| tt | 0.467 | 0.998 | 0.781 |
+| ss_cold | 0.544 | 0.998 | 0.917 |
+| ff_hot | 0.374 | 0.998 | 0.628 |
+
+With 64 cells the sigma is itself known to about 9 % (one standard error).
+
+## Random full-scale error
+
+The stretch row fs_error_spread (aim at most 1 %) runs the fullscale bench over 16 mismatch samples at tt, with signoff's `samples = 16` and `statistic = "3sigma"`, and judges the signed full-scale error at 1.2 V at its mean plus and minus three sigma.
+
+Run: `signoff sim signoff/shirova.toml fullscale --corner tt -j 2` at commit 87ed928 (extracted core).
+
+| Figure | Value |
+|---|---|
+| Signed fs_error over the 16 samples | -0.369 to 0.699 % |
+| Sigma | 0.382 % |
+| Mean less and plus three sigma | -0.915 and 1.378 % |
+
+The row misses its aim at 1.378 %. The eight reference units alone give about 0.28 % of sigma from the unit spread at tt (0.781 % over the square root of 8, the array's 255 units adding little), and the rest is not broken down here. Sample 13's tight sweep fell back on gmin stepping and a transient operating point at 25 of its 91 points and took about 25 minutes, against a few minutes for a sample without such trouble.
