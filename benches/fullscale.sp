@@ -33,6 +33,7 @@ print sum_v vcas_v ref_drain_v unit_drain_v drain_offset_mv
 * sweep of the pin window
 dc vpin 0.7 $&vtop 0.01
 let idut = -i(vpin)
+wrdata fullscale.dat idut
 meas dc i_max max idut
 meas dc i_min min idut
 meas dc i_low find idut at=0.7

@@ -21,4 +21,9 @@ setplot noise1
 
 let noise_pa = onoise_spectrum*1e12
 print noise_pa
+
+* spectrum for the datasheet, whose densities land in plot noise2
+noise v(sense) Vpin dec 10 10 100meg
+setplot noise2
+wrdata noise.dat onoise_spectrum
 .endc
