@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Run the stock OpenROAD flow on the logic and print its routing and timing figures."""
+"""Run the stock OpenROAD flow on the logic and print its routing, timing and power figures."""
 
 import argparse
 import math
@@ -18,6 +18,9 @@ CORNERS = ("slow", "fast")
 ROUTE_VIOLATIONS = re.compile(r"^\[INFO DRT-0199\]\s+Number of violations = (\S+?)\.?$", re.MULTILINE)
 ANTENNA_PINS = re.compile(r"^\[INFO ANT-0001\] Found (\S+) pin violations\.$", re.MULTILINE)
 CORNER_SLACK = re.compile(r"^corner (\S+) (setup|hold)_slack (.*)$", re.MULTILINE)
+POWER_SECTION = re.compile(r"^finish report_power\n(.*?)(?=^=+$|\Z)", re.MULTILINE | re.DOTALL)
+POWER_CORNER = re.compile(r"^Corner: (\S+)$", re.MULTILINE)
+POWER_TOTAL = re.compile(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", re.MULTILINE)
 
 # OpenSTA reports an unconstrained corner as a slack of about 1e30
 UNCONSTRAINED_NS = 1e6
@@ -67,6 +70,31 @@ def parse_corner_slack(text, corners=CORNERS):
     }
 
 
+def parse_power(text, corners=CORNERS):
+    sections = POWER_SECTION.findall(text)
+    if len(sections) != 1:
+        raise FlowError(f"the finish report holds {len(sections)} power reports, expected one")
+    parts = POWER_CORNER.split(sections[0])
+    power = {}
+    for corner, body in zip(parts[1::2], parts[2::2]):
+        totals = POWER_TOTAL.findall(body)
+        if len(totals) != 1:
+            raise FlowError(f"the power report at {corner} has {len(totals)} total rows, expected one")
+        try:
+            watts = float(totals[0][3])
+        except ValueError:
+            raise FlowError(f"total power at {corner} is not a number: {totals[0][3]!r}") from None
+        if not math.isfinite(watts) or watts <= 0:
+            raise FlowError(f"total power at {corner} is {totals[0][3]}")
+        if corner in power:
+            raise FlowError(f"power at {corner} is reported twice")
+        power[corner] = watts
+    for corner in corners:
+        if corner not in power:
+            raise FlowError(f"no power for the {corner} corner")
+    return {f"power_{corner}_uw": power[corner] * 1e6 for corner in corners}
+
+
 def read(path):
     try:
         return path.read_text()
@@ -77,6 +105,7 @@ def read(path):
 def collect_figures(work):
     figures = parse_route_log(read(work / "logs" / RUN_FOLDER / "5_2_route.log"))
     figures.update(parse_corner_slack(read(work / "reports" / RUN_FOLDER / "6_corner_slack.rpt")))
+    figures.update(parse_power(read(work / "reports" / RUN_FOLDER / "6_finish.rpt")))
     return figures
 
 
@@ -133,6 +162,8 @@ def main(argv=None):
     print(f"antenna_violations = {figures['antenna_violations']}")
     print(f"setup_slack_ns = {figures['setup_slack_ns']:.4f}")
     print(f"hold_slack_ns = {figures['hold_slack_ns']:.4f}")
+    for corner in CORNERS:
+        print(f"power_{corner}_uw = {figures[f'power_{corner}_uw']:.4f}")
     return 0
 
 

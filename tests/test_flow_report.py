@@ -60,15 +60,34 @@ def test_bad_slack_report_fails(case):
         run.parse_corner_slack(text(case))
 
 
+# power
+
+def test_power_of_each_corner_in_microwatts():
+    assert run.parse_power(text("flow_power_clean.rpt")) == {
+        "power_slow_uw": pytest.approx(1.67), "power_fast_uw": pytest.approx(2.50)}
+
+
+@pytest.mark.parametrize("case", [
+    "flow_power_missing_fast.rpt",
+    "flow_power_garbled.rpt",
+    "flow_power_none.rpt",
+    "flow_power_twice.rpt",
+])
+def test_bad_power_report_fails(case):
+    with pytest.raises(run.FlowError):
+        run.parse_power(text(case))
+
+
 # command line on a finished run
 
-def fake_run(work, route_case, slack_case):
+def fake_run(work, route_case, slack_case, power_case="flow_power_clean.rpt"):
     logs = work / "logs" / run.RUN_FOLDER
     reports = work / "reports" / run.RUN_FOLDER
     logs.mkdir(parents=True)
     reports.mkdir(parents=True)
     shutil.copy(CASES / route_case, logs / "5_2_route.log")
     shutil.copy(CASES / slack_case, reports / "6_corner_slack.rpt")
+    shutil.copy(CASES / power_case, reports / "6_finish.rpt")
 
 
 def report(work):
@@ -76,7 +95,7 @@ def report(work):
     return subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
 
 
-def test_report_prints_the_four_figures(tmp_path):
+def test_report_prints_the_six_figures(tmp_path):
     fake_run(tmp_path, "flow_route_dirty.log", "flow_slack_negative.rpt")
     result = report(tmp_path)
     assert result.returncode == 0, result.stderr
@@ -85,6 +104,8 @@ def test_report_prints_the_four_figures(tmp_path):
         "antenna_violations = 2",
         "setup_slack_ns = -1.2500",
         "hold_slack_ns = -0.0310",
+        "power_slow_uw = 1.6700",
+        "power_fast_uw = 2.5000",
     ]
 
 
@@ -96,6 +117,13 @@ def test_report_without_a_run_fails(tmp_path):
 
 def test_report_with_a_bad_slack_file_fails(tmp_path):
     fake_run(tmp_path, "flow_route_clean.log", "flow_slack_missing_fast.rpt")
+    result = report(tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_report_with_a_bad_power_report_fails(tmp_path):
+    fake_run(tmp_path, "flow_route_clean.log", "flow_slack_slow_worse.rpt", "flow_power_missing_fast.rpt")
     result = report(tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""
