@@ -28,7 +28,8 @@ let vcas_v = v(vcas)
 let ref_drain_v = v(xdut.xcore.rd)
 let unit_drain_v = v(xdut.xarray.group0)
 let drain_offset_mv = 1000*(unit_drain_v - ref_drain_v)
-print sum_v vcas_v ref_drain_v unit_drain_v drain_offset_mv
+let iref_v = v(iref)
+print iref_v sum_v vcas_v ref_drain_v unit_drain_v drain_offset_mv
 
 * sweep of the pin window
 dc vpin 0.7 $&vtop 0.01
