@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := shirova_core shirova_park shirova_array shirova_driver shirova_dump
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist logic layout picture logic-test flow test dac-tt signoff records clean
+.PHONY: all netlist logic layout picture logic-test flow test dac-tt signoff records plots plots-linearity clean
 all: netlist logic layout
 
 STIMULI := benches/step_codes.inc benches/supply_codes.inc benches/dac_codes.inc benches/exits_codes.inc
@@ -66,6 +66,20 @@ dac-tt: all
 # records outside CI: the crossings, exits and power-up, into the run log
 records: all
 	bash benches/records.sh
+
+# Datasheet curves: each run of signoff sim uses two cores, one a corner. The venv takes the
+# system's packages and adds what is missing, so it works with an empty HOME.
+PLOT_PYTHON := build/venv/bin/python3
+
+$(PLOT_PYTHON):
+	python3 -m venv --system-site-packages build/venv
+	$(PLOT_PYTHON) -m pip install -q --no-cache-dir numpy matplotlib
+
+plots: all $(PLOT_PYTHON)
+	MPLCONFIGDIR=build/matplotlib $(PLOT_PYTHON) doc/plots.py
+
+plots-linearity: all $(PLOT_PYTHON)
+	MPLCONFIGDIR=build/matplotlib $(PLOT_PYTHON) doc/plots.py linearity
 
 signoff: all
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
