@@ -34,7 +34,8 @@ RUNS = {
     "model": [],
 }
 
-# INL and DNL of every code, printed by the model bench
+# The model bench prints code_NNN_inl_lsb and code_NNN_inl_sigma_lsb for codes 0 to 255, and the
+# same for dnl for codes 1 to 255, where sigma is that code's own from unit mismatch.
 MODEL_LINE = re.compile(r"^code_(\d{3})_(inl|dnl)(_sigma)?_lsb = (\S+)$")
 LOOP_FOLDER = re.compile(r"^(?P<corner>.+)_code_(?P<code>[0-9.]+)_pin_high_(?P<pin>[0-9.]+)$")
 

@@ -98,6 +98,11 @@ ends, 127 to 128, exits from code 0, the dac sequence with its large steps, powe
 exits and power-up benches at the locked corners. It writes every figure into the run log beside
 the records, and fails when a run cannot measure. `bash benches/records.sh report` rewrites the log from the last runs.
 
+The datasheet, `doc/datasheet.md`, gives every row at the three corners with the run that made
+it. `make plots` redraws its typical curves from runs of `signoff sim` that it starts itself, two
+at a time, and `make plots-linearity` draws INL and DNL from the model bench, which fails plainly
+while the configuration has no such bench.
+
 ## Layout of the repository
 
 | Folder | Contents |

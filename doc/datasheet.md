@@ -1,0 +1,229 @@
+# Shirova datasheet
+
+Shirova is an 8-bit current-output DAC for the excitation channel of an industrial sensor interface on SKY130. It sinks code × IREF/8 into its pin IOUT, which is 0 to 255 uA in 1 uA steps from an 8 uA reference, and it is meant to drive an RTD or a bridge. Its main property is output resistance. Full-scale current holds within about 0.1 nA while the pin moves from 0.7 V to VDD − 0.2 V. Nothing is trimmed, and every figure below is untrimmed.
+
+The summed unit currents leave through one output cascode, whose gate is driven by a chain of three common-source gain stages that locks the summing node. This is the feedback-gain-stage regulated cascode of *Accurate Current Mirror with High Output Impedance*, section 2.2. A new code is loaded on the rising edge of a 1 MHz update clock.
+
+Every figure in this sheet comes from simulation in ngspice with the kit's SKY130 models. None is from silicon. Each figure names the run that made it (see Runs at the end) and says whether it is from the model, the schematic or the extracted core. "Extracted" means the drawn core (output cascode, gain chain, replica path and reference mirror) extracted with its wiring capacitance and simulated inside the schematic array, switch drivers, dump follower and code-0 park cell. That is how the sign-off configuration simulates the IP.
+
+## Block diagram
+
+```
+ CODE[7:0], CLK, RST_N ──► register and thermometer decoder ──► 19 switch drivers
+                                                                    │
+ IREF ──► reference mirror ── VGU ──► unit array: 15 segments of 16 units, bits of 8, 4, 2, 1 units
+          (8 units, cascode)               │ SUM                        │ DUMP
+                │                          ▼                            ▼
+          replica path          output cascode ◄── gain chain     dump follower
+                                      │        (3 stages, Miller)
+                                      ▼
+ IOUT ◄──────────────── transmission gate (open at code 0)
+```
+
+The four MSBs of CODE are decoded into 15 thermometer segments of 16 units each, and the four LSBs switch binary groups of 8, 4, 2 and 1 units. Each group is steered by a differential NMOS switch pair either to the summing node SUM or to the dump node DUMP, which a source follower holds near SUM. The reference mirror runs eight unit devices on IREF, so one unit carries IREF/8. A replica path holds the reference devices' drains at SUM's level, which keeps the reference and the array at the same drain voltage.
+
+At code 0 the pin is isolated by a transmission gate, and a 32 uA keep-alive current runs through the cascode from VDD so that the loop stays at its operating point for the next code.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD | supply | 1.7 to 1.9 V, shared by the analog cells and the logic |
+| VSS | ground | |
+| IREF | input | reference current, 8 uA into the pin. The pin sits at 0.52 to 0.65 V |
+| IOUT | output | sinks code × IREF/8. Must stay between 0.7 V and VDD − 0.2 V |
+| CLK | input | update clock, 1 MHz. CODE is sampled on the rising edge |
+| RST_N | input | asynchronous reset, active low. Clears the register to code 0 |
+| CODE[7:0] | input | straight binary code, stable around the rising edge of CLK |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply VDD | 1.7 | 1.8 | 1.9 | V |
+| Junction temperature | −40 | 27 | 125 | C |
+| Reference current IREF | | 8 | | uA |
+| IOUT voltage | 0.7 | | VDD − 0.2 | V |
+| Update rate | | 1 | | MHz |
+
+Only IREF = 8 uA has been simulated. The figures are taken at three corners:
+
+| Corner | Process | VDD (V) | Temperature (C) | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | typical | 1.8 | 27 | typical |
+| ss_cold | slow | 1.7 | −40 | high |
+| ff_hot | fast | 1.9 | 125 | low |
+
+Min and Max in the tables below are the least and greatest of the three corners, and Typ is tt. The dynamic and linearity figures use the bench load of 3 kOhm returned to 1.5 V with 10 pF at the pin. DC figures hold the pin at the stated voltage with a source.
+
+## Electrical characteristics
+
+LSB is 1 uA. The Limit column gives the specification's limit, or the project's own where the row is marked so. A figure in the Source column refers to the Runs table.
+
+### DC accuracy
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source |
+|---|---|---|---|---|---|---|---|
+| Full-scale current | code 255, IOUT = 1.2 V | 255.065 | 255.182 | 255.331 | uA | | R1, extracted |
+| Systematic full-scale error | against 255/8 × IREF, IOUT = 1.2 V | 0.025 | 0.071 | 0.130 | % | ≤ 0.3 | R1, extracted |
+| Random full-scale error, 3 sigma | mismatch samples, IOUT = 1.2 V | | | | % | | not run yet |
+| Full-scale change over the pin window | code 255, IOUT 0.7 V to VDD − 0.2 V | 0.000016 | 0.000018 | 0.000105 | LSB | ≤ 0.1 (stretch 0.02) | R1, extracted |
+| Output resistance | slope of the same sweep | 23 | 56 | 58 | GOhm | | R1, extracted |
+| Current at code 1 | IOUT at the bench load | 1.0005 | 1.0005 | 1.0038 | uA | | R3, extracted |
+| Current at code 0 | IOUT at the bench load (1.5 V) | 0.0012 | 0.0012 | 0.31 | nA | | R3, extracted |
+| INL, 3 sigma | worst over the pin window | | | | LSB | ≤ 0.5 | model, see signoff/pending |
+| DNL, 3 sigma | worst over the pin window | | | | LSB | | model, see signoff/pending |
+| Model against transistors | every sixteenth code and 255, IOUT = 1.2 V | | | | LSB | ≤ 0.1 | model, see signoff/pending |
+| IREF pin voltage | code 255, IOUT = 1.2 V | 0.522 | 0.594 | 0.651 | V | | R1, extracted |
+| Reference return resistance | worst reference source to the VSSC port, per ampere of reference current | | | 1.18 | Ohm | ≤ 2 (project row) | R11, drawn geometry |
+
+The full-scale change and the output resistance come from the sweep vectors that the fullscale bench writes, solved at the deck's own DC tolerances. The points scatter by up to about 2 pA about a smooth curve. The sign-off row takes the change through ngspice's `meas`, which keeps seven digits, so it prints 0 LSB at tt and ss_cold and 0.0001 LSB at ff_hot, which is its resolution of 0.1 nA. The output resistance is the least-squares slope over the window. At ff_hot the current rises by 86 pA in the last 0.15 V below VDD − 0.2 V, where the cascode's drain leakage grows at 125 C. Up to 1.5 V the slope there gives 53 GOhm.
+
+The code-1 and code-0 currents are the dac bench's DC operating points with the register lines driven directly. Code 1 sits 0.5 to 3.8 nA above 1 uA.
+
+A capacitance-only extraction sees no resistance in the reference's source wiring, where every ohm shared by the eight reference sources lifts full scale by 0.012 to 0.015 %. The layout script therefore computes that resistance from the drawn straps at the kit's highest metal and via resistance at 125 C, so the one figure covers every corner.
+
+### Dynamic performance
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source |
+|---|---|---|---|---|---|---|---|
+| Settling, 127 to 128 | from the clock edge to within 0.5 LSB | 4.4 | 6.1 | 11.1 | ns | ≤ 400 | R2, extracted |
+| Settling of the large steps, worst | to within 0.5 LSB of the new code's DC current | 138 | 173 | 554 | ns | | R3, extracted |
+| Settling of the large steps, worst | to within 0.1 LSB | 910 | 948 | not within at 950 ns | ns | | R3, extracted |
+| Code sequence against code × IREF/8 | dac sequence, each code read 50 ns before the next edge | 0.21 | 0.21 | 0.42 | LSB | ≤ 1 | R3, extracted |
+| Code sequence against each code's DC current | same samples | 0.09 | 0.13 | 0.30 | LSB | ≤ 0.5 (project row) | R3, extracted |
+| Peak current sourced out of IOUT | steps into and out of code 0 | 2.5 | 2.8 | 8.3 | uA | | R8, extracted |
+| Peak current sunk, leaving code 0 | 0 to 255 | 321 | 468 | 529 | uA | | R8, extracted |
+| Glitch charge, 0 to 255 | | 2.25 | 2.25 | 2.36 | pC | | R8, extracted |
+| SFDR | 10 kHz full-scale sine at 1 MS/s into the bench load | | | | dBc | ≥ 65 (stretch) | model, see signoff/pending |
+| Power-up time, IREF with VDD | from VDD at 1.7 V to full scale within 0.5 LSB | 3.8 | 4.8 | 4.8 | us | | R7, extracted |
+| Power-up time, IREF 6 us late | same | 10.4 | 10.8 | 11.1 | us | | R7, extracted |
+
+The large steps are the nine steps of the dac sequence from or to a low code: 0 to 255, 255 to 0, 1 to 255 twice, 255 to 1 twice, 15 to 255, 1 to 128 and 2 to 192. Each is timed from its clock edge to its last entry into the band, and the worst step at each corner is given.
+
+| Corner | Worst to 0.5 LSB | Worst to 0.1 LSB |
+|---|---|---|
+| tt | 15 to 255, 173 ns | 15 to 255, 948 ns |
+| ss_cold | 15 to 255, 138 ns | 0 to 255, 910 ns |
+| ff_hot | 1 to 255, 554 ns | 1 to 255 (twice), 15 to 255, 1 to 128 and 2 to 192 are still outside 0.1 LSB at their sample |
+
+Every large step is within 0.5 LSB of its DC current at its sample at every corner. The steps up from code 1 are slowest at ff_hot, because the units' channel charge disturbs the gate line VGU and the reference takes about a microsecond to restore it. The two steps from 1 to 255 end 0.21 and 0.24 LSB high there. The worst sample of the sequence against its DC current is another one, 128 to 255 at ff_hot, which reads 0.30 LSB low. The glitch figures of code 0 are those of the exits bench. The peak sourced current lasts about a nanosecond and comes from the charge of the transmission gate's own devices, and the peak sunk on leaving code 0 is the pin's charge filling the cascode's drain for a fraction of a nanosecond.
+
+The glitch charge includes about 2 ns of the old code's current before the switches move, so it reads about 0.5 pC even for a clean step out of 255.
+
+### Loop stability
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source |
+|---|---|---|---|---|---|---|---|
+| Phase margin, codes 16 and 255 | IOUT at 0.7 V and at VDD − 0.2 V, worst of the four | 79.2 | 91.4 | 105.0 | deg | ≥ 55 | R4, extracted |
+| Phase margin, code 1 | both pin ends, worst of the two | 62.7 | 71.6 | 85.2 | deg | ≥ 55 (project row) | R4, extracted |
+| Phase margin of the core alone, codes 16 and 255 | both pin ends, worst of the four | 80.8 | 92.6 | 106.0 | deg | ≥ 55 (project row) | R11, extracted |
+| Unity-gain frequency | codes 1, 16 and 255, both pin ends | 3.5 | 4.4 to 5.2 | 6.3 | MHz | | R4, extracted |
+| Low-frequency loop gain | codes 1, 16 and 255, both pin ends | 85.4 | 88.9 to 89.6 | 90.4 | dB | | R4, extracted |
+
+The loop gain is taken at the cascode gate by Tian's two injections, with the bench load returned so that the pin sits at the end of its window. The core's own row runs the extracted core without the array, which a bench sink from SUM stands in for, and holds the cascode's drain with a source. The least margin is at code 1 at ff_hot, where the summing node's pole is lowest.
+
+### Noise and supply
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source |
+|---|---|---|---|---|---|---|---|
+| Output current noise | 10 kHz, code 255, IOUT held at 1.2 V | 104.6 | 109.8 | 115.0 | pA/rtHz | ≤ 150 at tt | R5, extracted |
+| Output current noise | same, schematic core | | 109.8 | | pA/rtHz | ≤ 150 | R6, schematic |
+| Supply current, analog cells and drivers | code 255, IOUT = 1.2 V | 57.0 | 57.0 | 66.9 | uA | ≤ 150 at tt | R9, extracted |
+| Supply current of the logic | 1 MHz clock | 1.04 | | 1.28 | uA | | R10, routed logic |
+
+Output noise is from a .noise analysis with the pin held by an ideal source, so the load's own noise is left out. The reference mirror dominates, because its noise reaches the output multiplied by about 255/8. ngspice has no periodic noise analysis and the switches are static in .noise, so the figure is an estimate for a circuit that is clocked at 1 MHz. The extracted and schematic cores give the same 109.8 pA/rtHz at tt.
+
+The logic runs behaviourally in Icarus during the whole-circuit benches, so the supply bench sees no logic current. The logic's own figure is the total power of the routed register and decoder from the flow's power report, divided by the supply of the Liberty corner: 1.67 uW at the slow corner (1.6 V, −40 C) is 1.04 uA, and 2.50 uW at the fast corner (1.95 V, −40 C) is 1.28 uA. The report uses the flow's default switching activity. At tt the IP therefore draws about 58 uA at code 255.
+
+### Logic
+
+| Parameter | Result | Limit | Source |
+|---|---|---|---|
+| Violations after detailed routing, antenna violations | 0, 0 | 0, 0 | R10 |
+| Worst setup slack, slow and fast corners, 5 % derate | 496.4 ns | ≥ 0 | R10 |
+| Worst hold slack, same | 0.22 ns | ≥ 0 | R10 |
+| Testbench mismatches against its reference model | 0 | 0 | R12 |
+| Codes compared | 256 | ≥ 256 | R12 |
+| Unknown outputs after reset | 0 | 0 | R12 |
+
+## Typical curves
+
+The curves are drawn by `doc/plots.py` (`make plots`), which starts its own runs of `signoff sim` and writes the pictures beside itself. They are generated files and are committed with the script.
+
+![Full-scale current over the pin window](fullscale.png)
+
+*Full-scale current against pin voltage at code 255, as the change from its value at 1.2 V. Run R1, extracted core. The legend gives each corner's current at 1.2 V.*
+
+![Step from 127 to 128](step_127_128.png)
+
+*Output current on the step from 127 to 128 into the bench load, as the distance from the final current. Run R2, extracted core, logic in Icarus. The dotted lines are the 0.5 LSB band. On this step the four binary groups turn off and the eighth segment turns on, and the pin current dips by up to 20 LSB for about a nanosecond at that edge.*
+
+![Step from 1 to 255](step_1_255.png)
+
+*Output current on the step from code 1 to 255 (sample 25 of the dac sequence), as the distance from the DC current of 255, on a scale that is linear within 1 LSB and logarithmic outside. Run R3, extracted core, logic in Icarus. The dashed line is the sampling instant, 50 ns before the next edge. The ringing in the first 100 ns is the gain chain's large-step boost, which rings while it is on (Design failures, section "Large steps from low codes left up to 1.45 LSB at ff_hot"). The slow tail at ff_hot is the recovery of the gate line VGU.*
+
+![Loop gain and phase](loop.png)
+
+*Loop gain and phase of the gain chain at codes 1, 16 and 255 with the pin at 0.7 V (solid) and at VDD − 0.2 V (dashed), at each corner. Run R4, extracted core. The legend gives each phase margin.*
+
+![Output noise spectrum](noise.png)
+
+*Output current noise density at code 255 with IOUT held at 1.2 V. Run R5, extracted core. The dotted line marks 10 kHz.*
+
+![The drawn core](shirova_core.png)
+
+*The drawn core, 144 × 100 um, rendered from its GDS by `make picture`. The NMOS devices sit along the bottom, the PMOS devices along the top and the two Miller capacitors over the PMOS row.*
+
+INL and DNL against code, with their 3 sigma envelope, are drawn by `make plots-linearity` from the model bench. That bench is not run yet (model, see signoff/pending), so the curve is not here.
+
+## Application notes
+
+### Load line and compliance
+
+The pin must stay between 0.7 V and VDD − 0.2 V at every code that is used. For a load R returned to a voltage V_R, the pin sits at V_R at code 0 and at V_R − 255 uA × R at full scale. So V_R may be at most VDD − 0.2 V, which is 1.5 V at the lowest supply, and then R may be at most (1.5 V − 0.7 V) / 255 uA, about 3.1 kOhm. The bench load of 3 kOhm to 1.5 V takes the pin from 1.5 V down to 0.735 V, close to both ends. A Pt100 RTD near 100 to 180 Ohm moves the pin by less than 50 mV at full scale, so it can be returned anywhere within the window.
+
+Inside the window the current changes by at most 105 pA at full scale (R1), far below an LSB, so the load line does not enter the accuracy. Outside the window nothing has been simulated. The output cascode was sized for 0.15 V of drain-source voltage with the pin at 0.7 V at ss_cold, and at ff_hot the full-scale curve already bends up near VDD − 0.2 V.
+
+The dynamic figures and the loop's margins hold for the bench load of 3 kOhm and 10 pF, whose time constant is 30 ns. Other loads have not been simulated.
+
+### IREF and its pin
+
+IREF takes 8 uA into the pin from the integrator's reference source. The pin sits at the reference devices' gate-source voltage, 0.52 V at ff_hot to 0.65 V at ss_cold (R1), so the source needs compliance from about 0.5 V up. The benches' own source has compliance only up to VDD. Full scale is 255/8 times IREF, so any error, drift or noise of IREF appears at the output multiplied by 31.9. The figures above assume an exact 8 uA. Every bias current in the IP is a copy of IREF and no block is self-biased, so with IREF absent the IP draws no bias current and IOUT sinks nothing.
+
+### Code 0
+
+RST_N clears the register to code 0, and code 0 can also be written at any time. At code 0 the transmission gate opens the pin, and the 32 uA keep-alive runs from VDD through the cascode's drain. The pin then sinks only leakage, 1.2 pA at tt and 0.31 nA at ff_hot with the pin at 1.5 V (R3). The gate's enables are break-before-make, so the pull-up from VDD does not drive the pin (Records outside CI, section "After break-before-make"). Note that the keep-alive is drawn from VDD at code 0 in place of the code's own current.
+
+Leaving code 0 is a small step for the loop, because the chain has stayed at its operating point. The first code after 0 therefore settles like any other step (0 to 255 within 0.5 LSB in 107 to 239 ns). The pin sees a sunk spike of up to 529 uA on the exit and up to 8.3 uA sourced on the entry (R8), each lasting a nanosecond or less.
+
+### Power-up
+
+The IP has no power-down input, and with IREF off it draws no bias current. In the power-up bench VDD ramps from 0 in 2 us, RST_N is released at 1 us and code 255 is loaded on the first clock edge. With IREF applied from the start, full scale is within 0.5 LSB of its final value 3.8 to 4.8 us after VDD reaches 1.7 V (R7). With IREF switched on 6 us into the ramp, it settles 6.4 to 6.9 us after IREF arrives. RST_N should be held low while VDD ramps, so that the register starts at code 0. The whole-circuit benches release it at 4 us and load the first code 8.5 us after the ramp ends.
+
+### Untrimmed accuracy and the production trim
+
+The systematic full-scale error is 0.025 to 0.130 % (R1), well inside the specification's 0.3 %. It follows the offset of the unit drains above the reference drains, which is 7.1 mV at tt, 14.4 mV at ss_cold and −1.2 mV at ff_hot in R1, because the replica path does not hold the two exactly equal. The random part comes from mismatch between the eight reference devices and the 255 units. Its 3 sigma figure will come from a stretch row on mismatch samples, which is not in this tree and has not been run. To this the integrator adds the tolerance of IREF itself.
+
+A production trim of full scale will follow. It corrects gain only, so it must span the systematic error, the 3 sigma random error and IREF's tolerance together, and its step must be finer than the accuracy that it aims for. For example, to hold full scale within 0.1 LSB (0.04 %) the step must be at most about 0.08 % of full scale. The trim cannot improve INL or DNL, which come from the spread of the units and stay as the model gives them.
+
+## Runs
+
+The simulations used the main sign-off configuration, except R11, which uses the core's own, with one ngspice thread a run and two runs at a time. R1 to R5 are the runs of `make plots` on commit b451b8b, and R6, R7 and R9 were run on commit 9834fd0, which has the same cells and benches. R11 and R12 were run on commit b451b8b. R10 ran the flow on commit 1f4199f, and its power figures were read from the same reports with `python3 flow/run.py --report-only` on commit e518ea3. In the table, "three corners" stands for `--corner tt,ss_cold,ff_hot`.
+
+| Run | Command | Simulated |
+|---|---|---|
+| R1 | `signoff sim signoff/shirova.toml fullscale`, three corners (`make plots`) | extracted core in the schematic array |
+| R2 | `signoff sim signoff/shirova.toml step`, three corners (`make plots`) | extracted core, logic in Icarus |
+| R3 | `signoff sim signoff/shirova.toml dac`, three corners (`make plots`) | extracted core, logic in Icarus |
+| R4 | `signoff sim signoff/shirova.toml loop --at code=1,16,255 --at pin_high=0,1`, three corners (`make plots`) | extracted core |
+| R5 | `signoff sim signoff/shirova.toml noise`, three corners (`make plots`) | extracted core |
+| R6 | `signoff sim signoff/shirova.toml noise --corner tt --schematic` | schematic core |
+| R7 | `signoff sim signoff/shirova.toml powerup --at iref_on=0,6e-6`, three corners | extracted core, logic in Icarus |
+| R8 | the exits bench in *Records outside CI*, section "With the extracted core and its large-step boost" | extracted core, logic in Icarus |
+| R9 | `signoff sim signoff/shirova.toml supply`, three corners | extracted core, logic in Icarus |
+| R10 | `make flow`, the kit's stock OpenROAD flow at its slow and fast Liberty corners | routed logic |
+| R11 | `signoff sim signoff/shirova_core.toml core_loop straps`, three corners | extracted core alone, and the drawn straps |
+| R12 | `signoff sim signoff/shirova.toml logic` | register and decoder in Icarus |
+
+The model bench, which gives INL, DNL, the model's agreement with the transistors and SFDR, is not part of this tree yet and is listed in signoff/pending. The stretch row for the random full-scale error is not part of it either.
