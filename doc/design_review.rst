@@ -104,6 +104,94 @@ row at the end, with the case that forced it.
        VCAS stiff at high frequency. Three inversions remain.
      - loop bench at every corner (margins of 66 to 98 degrees), dac bench at every corner.
 
+Review of the first circuit
+---------------------------
+
+The first circuit was read as built at its three corners, and its waveforms through the dac
+sequence were looked at. RV1 and RV4 were confirmed by simulation before they were fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV1
+     - Code 1 to 255 at ff_hot. With 1 uA in the cascode SUM dips 0.25 V while VCAS slews 0.3 V
+       at 6 uA over 3.6 pF, the units' channel charge pulls VGU down, and the overshoot that
+       follows decays over about 600 ns. The sample read 256.35 uA against 254.98 uA at DC
+       (1.4 LSB), and 2 to 192 left 0.52 LSB. The old sequence held no such step.
+     - serious
+     - A class-AB boost beside the small-signal loop: an lvt copy of stage 1 at 1.3 times its
+       width detects a SUM dip of more than about 10 mV, and two mirrors then push up to 48 uA
+       into VCAS and, one mirror later, pull up to 24 uA from N2. At rest it is off. RZ went to
+       L = 13 to give back the 6 degrees that the detector's gate costs at code 1. The dac sequence
+       gained 1 to 255, 255 to 1, 15 to 255, 1 to 128 and 2 to 192. Three boosts were tried
+       (``doc/failures.md``).
+     - dac bench at every corner (rows ``function`` and ``function_against_dc``), which also
+       prints each large step's time to 0.5 and 0.1 LSB; loop bench at codes 1, 16 and 255;
+       the dac bench at the hot crossings in ``doc/records.md``.
+   * - RV2
+     - The planned model builds each code from group currents of the same array that it is then
+       compared with, so ``agree_lsb`` cannot fail.
+     - serious
+     - The model builds each code from one nominal unit cell times the ideal weights, plus its own
+       switch, wiring and output-resistance terms, and is compared with the full array.
+     - model bench (row ``model_agreement``) and its planted circuit fault; see below for what is
+       built.
+   * - RV3
+     - A capacitance-only extraction sees no resistance in the reference's source strap, where
+       20 to 25 Ohm would spend the whole 0.3 % of fs_error.
+     - serious
+     - The source strap and the VSSC line are wide metal, and the layout script computes their
+       resistance from its own geometry and the kit's sheet resistances (1.18 Ohm at the high
+       resistor corner and 125 C).
+     - project row ``reference_return`` (at most 2 Ohm) in ``signoff/shirova_core.toml``,
+       ``tests/test_layout_straps.py`` on straps of known squares; fs_error extracted.
+   * - RV4
+     - fullscale took its currents through ``meas``, which keeps seven digits (0.1 nA at 255 uA),
+       so its fs_change of 0 and Rout of 8e11 MOhm were the bench's floor.
+     - serious
+     - fs_change and Rout come from the sweep vectors in double precision with tight DC
+       tolerances, and the bench prints its own resolution and whether a figure is below it.
+     - fullscale bench at every corner, ``tests/test_fullscale.py``; the known answer with
+       1 GOhm from IOUT to VSS adds 0.900 nA over the window at tt against 0.9 nA expected
+       (``doc/records.md``).
+   * - RV5
+     - Entering code 0 sourced 78 uA out of IOUT at tt (70 to 100 uA over the corners), and
+       leaving it drew a 640 uA spike.
+     - minor
+     - The park cell makes break-before-make enables from ZERO with a delay inverter, a NAND and
+       a NOR, drives the transmission gate's gates through slew-limited devices, and its PMOS is
+       16 um instead of 40 um. At most 11 uA is sourced, and the exit spike is 200 to 520 uA.
+     - exits bench, which prints the peak sourced current and the glitch charge of every step
+       into and out of code 0, before and after at the three corners in ``doc/records.md``;
+       ``tests/test_glitch_and_settling.py``.
+   * - RV6
+     - SFDR from exactly 100 samples a period repeats the quantization error and caps an ideal
+       8-bit DAC at 55 to 61 dBc.
+     - minor
+     - Coherent sampling with 163 cycles in 16384 samples (9.949 kHz) and quantized codes.
+     - model bench (stretch row ``sfdr``) and a model test on an ideal DAC; see below for what is
+       built.
+   * - RV7
+     - No crossing runs of the loop and step benches, and the passives never at the other
+       extreme from the transistors.
+     - minor
+     - ``records/crossings.toml``, kept outside signoff/, defines five crossings with their own
+       passives, and ``make records`` runs each block's shortest bench there.
+     - ``make records`` into ``doc/records.md``. Before the boost the dac rows missed at the three
+       hot crossings (up to 1.8 LSB on 1 to 255); with it they are met. Every other row held.
+   * - RV8
+     - The bench IREF gave no current until VDD exceeded V(IREF), so IREF never came first.
+     - minor
+     - In the power-up bench IREF has a supply of its own, which ramps before VDD.
+     - powerup bench with IREF 25 us ahead of VDD and 6 us behind it, at every corner, recorded in
+       ``doc/records.md``.
+
 Cases from a second reading of the plan
 ---------------------------------------
 
