@@ -1,6 +1,6 @@
 # Shirova datasheet
 
-Shirova is an 8-bit current-output DAC for the excitation channel of an industrial sensor interface on SKY130. It sinks code × IREF/8 into its pin IOUT, which is 0 to 255 uA in 1 uA steps from an 8 uA reference, and it is meant to drive an RTD or a bridge. Its main property is output resistance. Full-scale current holds within about 0.1 nA while the pin moves from 0.7 V to VDD − 0.2 V. Nothing is trimmed, and every figure below is untrimmed.
+Shirova is an 8-bit current-output DAC for the excitation channel of an industrial sensor interface on SKY130. It sinks code × IREF/8 through its pin IOUT, which is 0 to 255 uA in 1 uA steps from an 8 uA reference, and it is meant to drive an RTD or a bridge. Its main property is output resistance. Full-scale current holds within about 0.1 nA while the pin moves from 0.7 V to VDD − 0.2 V. Nothing is trimmed, and every figure below is untrimmed.
 
 The summed unit currents leave through one output cascode, whose gate is driven by a chain of three common-source gain stages that locks the summing node. This is the feedback-gain-stage regulated cascode of *Accurate Current Mirror with High Output Impedance*, section 2.2. A new code is loaded on the rising edge of a 1 MHz update clock.
 
@@ -77,7 +77,7 @@ LSB is 1 uA. The Limit column gives the specification's limit, or the project's 
 | IREF pin voltage | code 255, IOUT = 1.2 V | 0.522 | 0.594 | 0.651 | V | | R1, extracted |
 | Reference return resistance | worst reference source to the VSSC port, per ampere of reference current | | | 1.18 | Ohm | ≤ 2 (project row) | R11, drawn geometry |
 
-The full-scale change and the output resistance come from the sweep vectors that the fullscale bench writes, solved at the deck's own DC tolerances. The points scatter by up to about 2 pA about a smooth curve. The sign-off row takes the change through ngspice's `meas`, which keeps seven digits, so it prints 0 LSB at tt and ss_cold and 0.0001 LSB at ff_hot, which is its resolution of 0.1 nA. The output resistance is the least-squares slope over the window. At ff_hot the current rises by 86 pA in the last 0.15 V below VDD − 0.2 V, where the cascode's drain leakage grows at 125 C. Up to 1.5 V the slope there gives 53 GOhm.
+The full-scale change and the output resistance come from the sweep vectors that the fullscale bench writes, solved at the deck's own DC tolerances. The points scatter by up to about 2 pA about a smooth curve. The sign-off row takes the change through ngspice's `meas`, which keeps seven digits, so it prints 0 LSB at tt and ss_cold and 0.0001 LSB at ff_hot, which is its resolution of 0.1 nA. The output resistance is the least-squares slope over the window. At ff_hot the current rises by 86 pA in the last 0.15 V below VDD − 0.2 V, where about 1.3 V lies across the cascode at 125 C. Up to 1.5 V the slope there gives 53 GOhm.
 
 The code-1 and code-0 currents are the dac bench's DC operating points with the register lines driven directly. Code 1 sits 0.5 to 3.8 nA above 1 uA.
 
@@ -199,7 +199,7 @@ Leaving code 0 is a small step for the loop, because the chain has stayed at its
 
 ### Power-up
 
-The IP has no power-down input, and with IREF off it draws no bias current. In the power-up bench VDD ramps from 0 in 2 us, RST_N is released at 1 us and code 255 is loaded on the first clock edge. With IREF applied from the start, full scale is within 0.5 LSB of its final value 3.8 to 4.8 us after VDD reaches 1.7 V (R7). With IREF switched on 6 us into the ramp, it settles 6.4 to 6.9 us after IREF arrives. RST_N should be held low while VDD ramps, so that the register starts at code 0. The whole-circuit benches release it at 4 us and load the first code 8.5 us after the ramp ends.
+The IP has no power-down input, and with IREF off it draws no bias current. In the power-up bench VDD ramps from 0 in 2 us, RST_N is released at 1 us and code 255 is loaded on the first clock edge. With IREF applied from the start, full scale is within 0.5 LSB of its final value 3.8 to 4.8 us after VDD reaches 1.7 V (R7). With IREF switched on 6 us after the ramp starts, it settles 6.4 to 6.9 us after IREF arrives. RST_N should be held low while VDD ramps, so that the register starts at code 0. The whole-circuit benches release it at 4 us and load the first code 8.5 us after the ramp ends.
 
 ### Untrimmed accuracy and the production trim
 
@@ -226,4 +226,4 @@ The simulations used the main sign-off configuration, except R11, which uses the
 | R11 | `signoff sim signoff/shirova_core.toml core_loop straps`, three corners | extracted core alone, and the drawn straps |
 | R12 | `signoff sim signoff/shirova.toml logic` | register and decoder in Icarus |
 
-The model bench, which gives INL, DNL, the model's agreement with the transistors and SFDR, is not part of this tree yet and is listed in signoff/pending. The stretch row for the random full-scale error is not part of it either.
+The model bench, which gives INL, DNL, the model's agreement with the transistors and SFDR, is not part of this tree yet and is listed in signoff/pending. Nor is the stretch row for the random full-scale error.
