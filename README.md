@@ -101,6 +101,11 @@ exits and power-up benches at the locked corners, with the full-scale sweep at t
 without the 1 GOhm leak of its known answer. It writes every figure into the run log beside
 the records, and fails when a run cannot measure. `bash benches/records.sh report` rewrites the log from the last runs.
 
+The datasheet, `doc/datasheet.md`, gives every row at the three corners with the run that made
+it. `make plots` redraws its typical curves from runs of `signoff sim` that it starts itself, two
+at a time, and `make plots-linearity` draws INL and DNL from the model bench, which fails plainly
+while the configuration has no such bench.
+
 ## Layout of the repository
 
 | Folder | Contents |
