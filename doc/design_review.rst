@@ -40,9 +40,12 @@ row at the end, with the case that forced it.
      - Stage 1 density sets SUM at 0.375 V (ff_hot) to 0.54 V (ss_cold), the reference leg has an
        always-on switch copy, the replica runs at stage 1's density and the reference cascode's.
      - fullscale bench prints SUM, VCAS, the reference and unit drain voltages at every corner
-       (row ``fs_error``). The planted fault that removes the switch copy is not built. With SUM
-       at 0.375 V or more the units sit well above their knee, so it is not expected to reach the
-       limit; that fault was not simulated.
+       (row ``fs_error``). The fault that removes the switch copy
+       (``tests/faults/reference_switch_copy_removed.patch``) was run once on the schematic core:
+       fs_error moved from 0.095 to 0.079 % at tt, 0.153 to 0.127 % at ss_cold and 0.043 to
+       0.030 % at ff_hot, so it reaches no limit and is no ``[[fault]]`` (``doc/records.md``). The
+       error falls because the reference drains already sit 5 to 14 mV below the unit drains
+       (``doc/failures.md``), and the missing switch drop brings them closer.
    * - DR4
      - Model agreement at code 255 with the unit current taken from the mean of 64 mismatched
        cells fails about four times in five.

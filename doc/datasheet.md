@@ -77,7 +77,7 @@ LSB is 1 uA. The Limit column gives the specification's limit, or the project's 
 | IREF pin voltage | code 255, IOUT = 1.2 V | 0.522 | 0.594 | 0.651 | V | | R1, extracted |
 | Reference return resistance | worst reference source to the VSSC port, per ampere of reference current | | | 1.18 | Ohm | ≤ 2 (project row) | R11, drawn geometry |
 
-The full-scale change and the output resistance come from the sweep vectors that the fullscale bench writes, solved at the deck's own DC tolerances. The points scatter by up to about 2 pA about a smooth curve. The sign-off row takes the change through ngspice's `meas`, which keeps seven digits, so it prints 0 LSB at tt and ss_cold and 0.0001 LSB at ff_hot, which is its resolution of 0.1 nA. The output resistance is the least-squares slope over the window. At ff_hot the current rises by 86 pA in the last 0.15 V below VDD − 0.2 V, where about 1.3 V lies across the cascode at 125 C. Up to 1.5 V the slope there gives 53 GOhm.
+The full-scale change and the output resistance come from the sweep vectors that the fullscale bench writes, solved at the deck's own DC tolerances. The points scatter by up to about 2 pA about a smooth curve. The sign-off row takes the change from the same vectors in double precision, and the bench also prints its own resolution, about 0.65 pA (0.0000007 LSB) at tt, found from a second sweep ten times tighter. The output resistance is the least-squares slope over the window. At ff_hot the current rises by 86 pA in the last 0.15 V below VDD − 0.2 V, where about 1.3 V lies across the cascode at 125 C. Up to 1.5 V the slope there gives 53 GOhm.
 
 The code-1 and code-0 currents are the dac bench's DC operating points with the register lines driven directly. Code 1 sits 0.5 to 3.8 nA above 1 uA.
 
@@ -200,7 +200,7 @@ Leaving code 0 is a small step for the loop, because the chain has stayed at its
 
 ### Power-up
 
-The IP has no power-down input, and with IREF off it draws no bias current. In the power-up bench VDD ramps from 0 in 2 us, RST_N is released at 1 us and code 255 is loaded on the first clock edge. With IREF applied from the start, full scale is within 0.5 LSB of its final value 3.8 to 4.8 us after VDD reaches 1.7 V (R7). With IREF switched on 6 us after the ramp starts, it settles 6.4 to 6.9 us after IREF arrives. When IREF is applied 25 us before VDD, it charges VGU until its pin reaches the top of its own compliance, and full scale is within 0.5 LSB 2.5 to 3.5 us after VDD reaches 1.7 V (R13). The units then start from a high VGU, and the pin sinks a pulse of 0.9 to 1.9 mA that falls below 300 uA within 1.2 us. RST_N should be held low while VDD ramps, so that the register starts at code 0. The whole-circuit benches release it at 4 us and load the first code 8.5 us after the ramp ends.
+The IP has no power-down input, and with IREF off it draws no bias current. In the power-up bench VDD ramps from 0 in 2 us, RST_N is released at 1 us and code 255 is loaded on the first clock edge. With IREF applied from the start, full scale is within 0.5 LSB of its final value 3.8 to 4.8 us after VDD reaches 1.7 V (R7). With IREF switched on 6 us after the ramp starts, it settles 6.4 to 6.9 us after IREF arrives. When IREF is applied 25 us before VDD, it charges VGU until its pin reaches the top of its own compliance, and full scale is within 0.5 LSB 2.5 to 3.5 us after VDD reaches 1.7 V (R13). The units then start from a high VGU, and the pin sinks a pulse of 0.9 to 1.9 mA that falls below 300 uA within 1.2 us. RST_N should be held low while VDD ramps, so that the register starts at code 0. IOUT must not be driven above 0.3 V while VDD is off: with VDD at 0 V and the pin at 1.2 V the pin sank 3.3 to 6.6 mA in simulation, most likely through the drain junction of the output gate's PMOS into its well. The whole-circuit benches release it at 4 us and load the first code 8.5 us after the ramp ends.
 
 ### Untrimmed accuracy and the production trim
 

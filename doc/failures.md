@@ -96,3 +96,23 @@ puts the systematic full-scale error at 0.10 % and 0.15 % on the schematic, and 
 0.13 % on the extracted core (limit 0.3 %). The 3 mV budget of the
 plan is missed and stays so. Matching the replica to the cascode's drain voltage is the fix, and
 it is not made.
+
+## Power-up with IREF first was never run
+
+The power-up bench ramped IREF's source and VDD together, and the bench IREF has compliance only
+up to VDD, so the pin sat near 10 mV while VGU charged and "IREF first" was the same run as
+"IREF with VDD" (6.00 against 6.02 us at tt). IREF now has a supply of its own, and VDD starts
+`iref_lead` later (25 us by default), by which time IREF has pulled its pin to the top of its
+compliance.
+
+That run found a pulse that is not fixed. With IREF there first, VGU starts high, and as VDD
+comes up IOUT sinks 0.9 to 1.86 mA, up to about seven times full scale, for 0.7 to 1.2 us before
+full scale settles (2.5 to 3.5 us after the ramp). A load that cannot take that pulse needs IREF
+applied after VDD.
+
+## IOUT conducts into an unpowered supply
+
+With VDD at 0 V and the pin held at 1.2 V, IOUT sinks 3.3 to 6.6 mA. The cause is believed to
+be the drain junction of the park cell's transmission-gate PMOS into its well at VDD, but the
+path was not probed. It is not fixed, and the datasheet states that the pin must not be driven
+above 0.3 V while VDD is off.
