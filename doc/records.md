@@ -184,3 +184,51 @@ Run: `signoff sim signoff/shirova.toml fullscale --corner tt -j 2` at commit 87e
 | Mean less and plus three sigma | -0.915 and 1.378 % |
 
 The row misses its aim at 1.378 %. The eight reference units alone give about 0.28 % of sigma from the unit spread at tt (0.781 % over the square root of 8, the array's 255 units adding little), and the rest is not broken down here. Sample 13's tight sweep fell back on gmin stepping and a transient operating point at 25 of its 91 points and took about 25 minutes, against a few minutes for a sample without such trouble.
+
+## Large steps
+
+Each large step of the dac sequence, timed from its clock edge to its last entry into a band about the new code's DC current, and "not within" where it is still outside the band at its sample, 950 ns after the edge. Run: `signoff sim signoff/shirova.toml dac --corner tt,ss_cold,ff_hot -j 2` by `make plots` at commit b451b8b (extracted core with the large-step boost, schematic array), tabulated with `python3 benches/dac_table.py` from each corner's run log.
+
+### tt
+
+| Large step | to 0.5 LSB (ns) | to 0.1 LSB (ns) |
+|---|---|---|
+| 0 to 255 (sample 0) | 132.0 | 189.0 |
+| 255 to 0 (sample 1) | 20.6 | 68.6 |
+| 1 to 255 (sample 25) | 107.3 | 152.4 |
+| 255 to 1 (sample 26) | 50.7 | 191.3 |
+| 1 to 255 (sample 27) | 106.3 | 121.5 |
+| 15 to 255 (sample 29) | 172.5 | 948.1 |
+| 255 to 1 (sample 30) | 50.7 | 193.0 |
+| 1 to 128 (sample 31) | 109.6 | 243.5 |
+| 2 to 192 (sample 33) | 113.2 | 203.9 |
+
+### ss_cold
+
+| Large step | to 0.5 LSB (ns) | to 0.1 LSB (ns) |
+|---|---|---|
+| 0 to 255 (sample 0) | 107.2 | 910.2 |
+| 255 to 0 (sample 1) | 22.4 | 70.4 |
+| 1 to 255 (sample 25) | 101.0 | 150.4 |
+| 255 to 1 (sample 26) | 50.2 | 168.6 |
+| 1 to 255 (sample 27) | 99.0 | 150.0 |
+| 15 to 255 (sample 29) | 138.1 | 735.8 |
+| 255 to 1 (sample 30) | 50.2 | 168.7 |
+| 1 to 128 (sample 31) | 90.5 | 95.6 |
+| 2 to 192 (sample 33) | 90.8 | 98.7 |
+
+### ff_hot
+
+| Large step | to 0.5 LSB (ns) | to 0.1 LSB (ns) |
+|---|---|---|
+| 0 to 255 (sample 0) | 238.6 | 912.3 |
+| 255 to 0 (sample 1) | 18.2 | 66.2 |
+| 1 to 255 (sample 25) | 483.5 | not within by 950.0 |
+| 255 to 1 (sample 26) | 152.8 | 159.8 |
+| 1 to 255 (sample 27) | 554.3 | not within by 950.0 |
+| 15 to 255 (sample 29) | 89.0 | not within by 950.0 |
+| 255 to 1 (sample 30) | 152.8 | 159.8 |
+| 1 to 128 (sample 31) | 189.1 | not within by 950.0 |
+| 2 to 192 (sample 33) | 206.8 | not within by 950.0 |
+
+At ff_hot every step up from codes 1, 2 and 15 is within 0.5 LSB by 560 ns but not within 0.1 LSB at its sample: what remains is the slow decay of the reference gate line after the dip on SUM, which the boost shortens but cannot remove (see the design failures). The worst sample against its own DC current is 128 to 255 at ff_hot, 0.30 LSB low.
