@@ -47,9 +47,12 @@ row at the end, with the case that forced it.
      - Model agreement at code 255 with the unit current taken from the mean of 64 mismatched
        cells fails about four times in five.
      - serious
-     - Unit current and group weights from mismatch-off runs of the array's groups; the 64-cell
-       run gives sigma only.
-     - Not built: the model and its rows are on the pending list.
+     - Each code is built from one nominal unit cell on the real reference, times the ideal
+       weights, with the model's own wiring, switch and output-resistance terms, and never from
+       group currents of the array it is compared with. The 64-cell run gives sigma only.
+     - model bench at every corner (row ``model_agreement``, 0.0001 to 0.0032 LSB), a model test
+       that moves the 64-cell mean, and the planted fault with the array's units 1 % narrower,
+       which reads 2.6 LSB.
    * - DR5
      - ss_cold, code 255. VCAS near 1.2 V is out of reach of a stage 3 with a PMOS diode load.
      - serious
@@ -68,8 +71,9 @@ row at the end, with the case that forced it.
      - serious
      - The array carries estimated VSS, VGU, SUM and DUMP wiring resistance, the reference takes
        its source from the array's centroid (VSSC), segments sit in a symmetric order.
-     - fullscale bench on the resistance-annotated array (row ``fs_error``). The model's
-       gradient terms are not built.
+     - fullscale bench on the resistance-annotated array (row ``fs_error``). The model carries
+       the VSS and SUM wiring and linear and quadratic gradient terms (row ``inl``), and model
+       tests with a known gradient give their known bow.
    * - DR8
      - The reference dominates output noise, and at L = 4 um the flicker noise reaches about
        160 pA/rtHz.

@@ -51,7 +51,6 @@ schematic, made before the large-step boost was added, at the corners tt (1.8 V,
 | Same samples against their own DC current (project row) | ≤ 0.5 LSB | 0.31 LSB | ff_hot |
 | Logic testbench mismatches, codes compared, unknowns after reset | 0, 256, 0 | 0, 256, 0 | Icarus |
 | Routed logic: violations, antenna, setup and hold slack | 0, 0, ≥ 0, ≥ 0 | 0, 0, 496 ns, 0.22 ns | slow and fast Liberty |
-| INL at 3 sigma, model agreement, SFDR | | not built | |
 
 The configuration now simulates the extracted core inside the schematic array, park cell, dump
 follower and drivers. So far that has been run with `signoff sim` for the benches below, against the
@@ -66,6 +65,16 @@ same runs with `--schematic`.
 | Phase margin, codes 16 and 255, both pin ends | ≥ 55 deg | 79.2 deg | 85.2 deg | ff_hot |
 | Phase margin at code 1 (project row) | ≥ 55 deg | 71.6 deg | 76.4 deg | tt |
 | Phase margin at code 1 (project row) | ≥ 55 deg | 62.7 deg | 65.5 deg | ff_hot |
+
+The model bench builds the Python model at each corner from block simulations of its own and
+compares it with the nominal transistor array (`doc/model.md`). It has been run with `signoff sim`
+at the three corners, extracted core inside the schematic array.
+
+| Row | Limit | Result | Corner |
+|---|---|---|---|
+| Model against the transistors, every sixteenth code and 255, pin at 1.2 V | ≤ 0.1 LSB | 0.0032 LSB | ff_hot |
+| INL at 3 sigma, worst over the pin window | ≤ 0.5 LSB | 0.24 LSB | ss_cold |
+| SFDR of a 9.949 kHz full-scale sine at 1 MS/s (stretch row) | ≥ 65 dBc | 68.8 dBc | ss_cold |
 
 The drawn core also passes its own configuration, `signoff/shirova_core.toml`, which is described
 in `doc/layout.md` together with the reference drain offset that the extraction shows.
@@ -101,6 +110,7 @@ the planted fault that removes the reference leg's switch copy) into `doc/record
 |---|---|
 | `cells/` | xschem schematics of the four analog leaf cells, and the array's generator |
 | `layout/` | the script that draws the core in Magic, and the one that renders its picture |
+| `model/` | the Python model of the converter, built and judged by the model bench |
 | `spice/` | hand-written levels above the cells: `shirova_analog` and the top `shirova` with the logic |
 | `rtl/`, `tb/`, `flow/` | the register and decoder, its self-checking Icarus testbench, and the stock OpenROAD flow |
 | `benches/` | ngspice decks, their stimulus generators and the measurements that read their output |
