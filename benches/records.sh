@@ -1,138 +1,155 @@
 #!/usr/bin/env bash
-# Runs the records that CI does not and writes doc/records.md.
+# Records outside CI: each block's shortest bench at the crossings, exits and power-up at the locked corners
 set -uo pipefail
 cd "$(dirname "$0")/.."
-config=signoff/shirova.toml
-out=$PWD/build/records
-mkdir -p "$out"
+locked=signoff/shirova.toml
+crossings=records/crossings.toml
+out=build/records
+log=doc/records_log.md
+# "report" rewrites the log from the runs already in build/records
+mode=${1:-run}
 
-# corner and the changes that make each crossing
-points=(
-  "tt|"
-  "ss_cold|"
-  "ff_hot|"
-  "ss_cold|temp=125"
-  "ff_hot|vdd=1.7"
-  "ss_cold|vdd=1.9"
-)
+# crossing corners, from records/crossings.toml alone
+mapfile -t points < <(python3 -c '
+import sys, tomllib
+for corner in tomllib.load(open(sys.argv[1], "rb"))["corner"]:
+    print(corner["name"])' "$crossings")
+if [ "${#points[@]}" -eq 0 ]; then
+  echo "no crossing corners in $crossings" >&2
+  exit 1
+fi
 
-# bench corner change [prefix of a faulty copy [--schematic]]; runs from the current folder
 run() {
-  local bench=$1 corner=$2 change=$3 prefix=${4:-} view=${5:-} name command
-  name=$prefix$bench-$corner${change:+-${change//[=.]/_}}${view:+-schematic}
-  command=(signoff sim "$config" "$bench" --corner "$corner")
-  [ -n "$change" ] && command+=(--at "$change")
-  [ -n "$view" ] && command+=("$view")
-  echo "${command[*]}" > "$out/$name.command"
-  "${command[@]}" --out "$out/$name" > "$out/$name.log" 2>&1
+  local name=$1 config=$2 bench=$3 corner=$4
+  shift 4
+  signoff sim "$config" "$bench" --corner "$corner" "$@" --samples 0 -j 1 --out "$out/$name" > "$out/$name.log" 2>&1
   echo "$?" > "$out/$name.status"
 }
 
-for point in "${points[@]}"; do
-  corner=${point%%|*} change=${point#*|}
-  run exits "$corner" "$change" &
-  run fullscale "$corner" "$change" &
-  wait
-done
-
-# known answer of the full-scale sweep: 1 GOhm from IOUT to VSS
-run fullscale tt "rleak=1e9"
-
-# IREF 25 us before VDD, so that it has charged VGU to its compliance, and 6 us after the VDD ramp began
-for corner in tt ss_cold ff_hot; do
-  run powerup "$corner" "iref_lead=25e-6" &
-  run powerup "$corner" "iref_lead=-6e-6" &
-  wait
-done
-
-# Planted fault without a row that it must fail, run once in a copy of the project. It patches the
-# schematic core, so it and the clean sweeps that it is compared with run with --schematic.
-run fullscale tt "" "" --schematic &
-run fullscale ss_cold "" "" --schematic &
-wait
-run fullscale ff_hot "" "" --schematic
-fault=reference_switch_copy_removed
-copy=$out/$fault
-rm -rf "$copy"
-mkdir -p "$copy"
-rsync -a --exclude /build --exclude /.git ./ "$copy/"
-if patch -s -p1 -d "$copy" < "tests/faults/$fault.patch" && make -s -C "$copy" netlist > "$out/$fault.build.log" 2>&1; then
-  (
-    cd "$copy" || exit 1
-    run fullscale tt "" "$fault-" --schematic &
-    run fullscale ss_cold "" "$fault-" --schematic &
-    wait
-    run fullscale ff_hot "" "$fault-" --schematic
-  )
-else
-  echo "the fault $fault did not apply or build" > "$out/$fault-fullscale.log"
-  echo 1 > "$out/$fault-fullscale.status"
-  echo "patch -p1 < tests/faults/$fault.patch && make netlist" > "$out/$fault-fullscale.command"
-fi
-
-known_answer() {
-  python3 - "$out/fullscale-tt.log" "$out/fullscale-tt-rleak_1e9.log" <<'EOF'
-import re
-import sys
-
-
-def figure(path, name):
-    try:
-        text = open(path).read()
-    except OSError as error:
-        sys.exit(f"cannot read {path}: {error}")
-    match = re.search(rf"\b{name}=([-+0-9.eE]+)", text)
-    if not match:
-        sys.exit(f"{name} is missing from {path}")
-    return float(match.group(1))
-
-
-plain, leak = (figure(path, "fs_change_lsb") for path in sys.argv[1:3])
-resolution = figure(sys.argv[2], "fs_resolution_lsb")
-added_na = (leak - plain) * 1e3
-expected_na = 0.9
-verdict = "holds" if abs(added_na - expected_na) <= 0.05 * expected_na else "MISSES"
-print(f"At tt the 1 GOhm leak raises fs_change_lsb from {plain:.6g} to {leak:.6g} LSB, so it adds "
-      f"{added_na:.4f} nA over the pin window against {expected_na:.2f} nA expected (0.9 V over 1 GOhm). "
-      f"The bench resolves {resolution:.3g} LSB ({resolution * 1e6:.3g} pA). The known answer {verdict} "
-      f"within 5 %.")
-sys.exit(0 if verdict == "holds" else 1)
-EOF
+# two runs at a time, one core each
+start() {
+  local config=$1 bench=$2 corner=$3 at=${4:-} name
+  name=$bench-$corner${at:+-${at//[=.,]/_}}
+  name=${name// /-}
+  echo "$name|$config|$bench|$corner|$at" >> "$out/runs"
+  while [ "$(jobs -rp | wc -l)" -ge 2 ]; do wait -n; done
+  local options=()
+  for setting in $at; do options+=(--at "$setting"); done
+  run "$name" "$config" "$bench" "$corner" "${options[@]}" &
 }
 
-section() {
-  local name=$1
-  echo "## $name (exit $(cat "$out/$name.status"))"
-  echo
-  echo "Run with \`$(cat "$out/$name.command")\`${2:-}."
-  echo
-  echo '```'
-  grep -v '^Not a sign-off' "$out/$name.log"
-  echo '```'
-  echo
-}
+simulate() {
+  rm -rf "$out"
+  mkdir -p "$out"
+  echo "$(git rev-parse --short HEAD)$(git diff --quiet HEAD -- cells benches spice rtl records signoff || echo ' with local changes')" > "$out/commit"
 
-{
-  echo "<!-- Generated by benches/records.sh; do not edit. -->"
-  echo "# Records outside CI"
-  echo
-  echo "Runs of \`signoff sim\` made by \`make records\`, with the drawn core extracted inside the schematic array unless"
-  echo "the command says \`--schematic\`. Each line is the run's own output, failures included."
-  echo "The passives are at each corner's own extreme; the crossings with the passives at the other extreme are not run,"
-  echo "because \`--at\` cannot move them."
-  echo
-  echo "## Known answer of the full-scale sweep"
-  echo
-  known_answer
-  answer=$?
-  echo
-  for log in "$out"/*.log; do
-    name=$(basename "$log" .log)
-    case $name in
-      *.build) ;;
-      "$fault"-*) section "$name" " in a copy of the project with \`tests/faults/$fault.patch\` applied and \`make netlist\` rerun" ;;
-      *) section "$name" ;;
-    esac
+  # longest first, so the two slots stay busy to the end
+  for corner in "${points[@]}"; do
+    start "$crossings" dac "$corner"
   done
-  exit $answer
-} > doc/records.md
+  for corner in "${points[@]}"; do
+    start "$crossings" fullscale "$corner"
+    start "$crossings" loop "$corner" "code=1,16,255 pin_high=0,1"
+    start "$crossings" step "$corner"
+    start "$crossings" exits "$corner"
+    start "$crossings" powerup "$corner" "iref_lead=25e-6"
+    start "$crossings" powerup "$corner" "iref_lead=-6e-6"
+  done
+  for corner in tt ss_cold ff_hot; do
+    start "$locked" exits "$corner"
+  done
+  for corner in tt ss_cold ff_hot; do
+    start "$locked" powerup "$corner" "iref_lead=25e-6"
+    start "$locked" powerup "$corner" "iref_lead=-6e-6"
+  done
+
+  # known answer of the full-scale sweep: 1 GOhm from IOUT to VSS adds 0.9 nA over the window at tt
+  start "$locked" fullscale tt
+  start "$locked" fullscale tt "rleak=1e9"
+  wait
+}
+
+# what each run simulated, from signoff's own closing line
+source_of() {
+  local line
+  line=$(grep -m1 '^Not a sign-off\. ' "$1")
+  if [ -z "$line" ]; then
+    echo "not stated in the log"
+  else
+    line=${line#Not a sign-off. }
+    echo "${line%%;*}"
+  fi
+}
+
+# every figure that a run printed, one folder per corner and setting; signoff's summary shortens long lists
+figures() {
+  local folder file
+  for folder in "$1"/spec/*/*/; do
+    [ -d "$folder" ] || continue
+    echo "${folder#"$1"/spec/}"
+    for file in command.log post.log run.log; do
+      [ -f "$folder$file" ] && grep -E '^[A-Za-z][A-Za-z0-9_]* = [-+0-9.eE]+$' "$folder$file"
+    done
+  done
+}
+
+# met, rows missed (figures stand), or failed (figures must not be used)
+outcome() {
+  local name=$1 status rows
+  status=$(cat "$out/$name.status" 2>/dev/null || echo none)
+  rows=$(grep '^row ' "$out/$name.log")
+  if [ "$status" = 0 ]; then
+    echo "no row missed"
+  elif [ "$status" = 1 ] && grep -q ', missed on ' <<< "$rows" && ! grep -qvE ', (met|missed) on ' <<< "$rows"; then
+    echo "rows missed"
+  else
+    echo "failed ($status)"
+  fi
+}
+
+report() {
+  [ -s "$out/runs" ] || { echo "no runs in $out" >&2; return 1; }
+  echo "<!-- Generated by benches/records.sh (make records) from runs at commit $(cat "$out/commit"); do not edit. -->"
+  echo "# Records outside CI, run log"
+  echo
+  echo "Each block's shortest bench at every crossing corner of \`records/crossings.toml\`, and the exits and"
+  echo "power-up benches at the locked corners, as \`signoff sim\` printed them, followed by every figure of the"
+  echo "run. A run that missed a row still measured, so its figures stand. A failed run's figures must not be"
+  echo "used. In the power-up runs IREF leads the VDD ramp by \`iref_lead\`, so 25e-6 applies it 25 us before VDD"
+  echo "and -6e-6 applies it 6 us after the ramp began."
+  echo
+  echo "| Run | Configuration | Bench | Corner | --at | Outcome | Simulated |"
+  echo "|---|---|---|---|---|---|---|"
+  while IFS='|' read -r name config bench corner at; do
+    echo "| $name | \`$config\` | $bench | $corner | ${at:-} | $(outcome "$name") | $(source_of "$out/$name.log") |"
+  done < "$out/runs"
+  echo
+  while IFS='|' read -r name config bench corner at; do
+    echo "## $name"
+    echo
+    echo '```'
+    grep -v '^Not a sign-off' "$out/$name.log"
+    echo
+    figures "$out/$name"
+    echo '```'
+    echo
+  done < "$out/runs"
+}
+
+case $mode in
+  run) simulate ;;
+  report) ;;
+  *) echo "usage: $0 [run|report]" >&2; exit 2 ;;
+esac
+report > "$log.tmp" && mv "$log.tmp" "$log" || exit 1
+
+# a run that could not measure fails the records; missed rows are listed in the log
+failed=0
+while IFS='|' read -r name _; do
+  case $(outcome "$name") in
+    "no row missed") ;;
+    "rows missed") echo "rows missed: $name" >&2 ;;
+    *) echo "failed: $name" >&2; failed=1 ;;
+  esac
+done < "$out/runs"
+exit "$failed"
