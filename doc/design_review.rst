@@ -50,7 +50,7 @@ row at the end, with the case that forced it.
      - Each code is built from one nominal unit cell on the real reference, times the ideal
        weights, with the model's own wiring, switch and output-resistance terms, and never from
        group currents of the array it is compared with. The 64-cell run gives sigma only.
-     - model bench at every corner (row ``model_agreement``, 0.0001 to 0.0032 LSB), a model test
+     - model bench at every corner (row ``model_agreement``, 0.0001 to 0.0036 LSB), a model test
        that moves the 64-cell mean, and the planted fault with the array's units 1 % narrower,
        which reads 2.6 LSB.
    * - DR5

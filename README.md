@@ -72,7 +72,7 @@ at the three corners, extracted core inside the schematic array.
 
 | Row | Limit | Result | Corner |
 |---|---|---|---|
-| Model against the transistors, every sixteenth code and 255, pin at 1.2 V | ≤ 0.1 LSB | 0.0032 LSB | ff_hot |
+| Model against the transistors, every sixteenth code and 255, pin at 1.2 V | ≤ 0.1 LSB | 0.0036 LSB | ff_hot |
 | INL at 3 sigma, worst over the pin window | ≤ 0.5 LSB | 0.24 LSB | ss_cold |
 | SFDR of a 9.949 kHz full-scale sine at 1 MS/s (stretch row) | ≥ 65 dBc | 68.8 dBc | ss_cold |
 

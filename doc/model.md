@@ -75,23 +75,23 @@ enters only `sinad_db`.
 ## Results
 
 `signoff sim signoff/shirova.toml model --corner tt,ss_cold,ff_hot -j 2`, extracted core inside
-the schematic array. Each corner takes about 100 s on one core.
+the schematic array. Each corner took 2 to 3 minutes on one core.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| `agree_lsb`, every sixteenth code and 255, pin at 1.2 V | ≤ 0.1 LSB | 0.0001 | 0.0010 | 0.0032 |
-| `agree_low_lsb`, `agree_high_lsb`, pin at 0.7 V and VDD − 0.2 V | | 0.0001, 0.0001 | 0.0010, 0.0010 | 0.0032, 0.0081 |
+| `agree_lsb`, every sixteenth code and 255, pin at 1.2 V | ≤ 0.1 LSB | 0.0001 | 0.0010 | 0.0036 |
+| `agree_low_lsb`, `agree_high_lsb`, pin at 0.7 V and VDD − 0.2 V | | 0.0001, 0.0001 | 0.0010, 0.0010 | 0.0036, 0.0036 |
 | `inl_3sigma_lsb` | ≤ 0.5 LSB | 0.210 | 0.244 | 0.171 |
 | `inl_systematic_lsb` | | 0.025 | 0.026 | 0.023 |
 | `dnl_3sigma_lsb` | | 0.153 | 0.177 | 0.125 |
 | `sfdr_dbc`, stretch | ≥ 65 dBc | 68.8 | 68.8 | 68.8 |
 | `sinad_db` | | 49.7 | 49.7 | 49.7 |
 | `unit_sigma_pct` | | 0.78 | 0.92 | 0.63 |
-| `glitch_up_fc`, `glitch_down_fc` | | −12.5, −1.7 | −4.8, 3.2 | −32.9, −22.7 |
-| `settle_residue_lsb` | | 0.0003 | 0.0002 | 0.0004 |
+| `glitch_up_fc`, `glitch_down_fc` | | −12.0, −2.1 | −3.3, 1.8 | −32.7, −22.9 |
+| `settle_residue_lsb` | | 0.0003 | 0.00002 | 0.0004 |
 
-The 0.0081 LSB at ff_hot is code 0 with the pin at 1.7 V, where the array sinks 8 nA of leakage
-with its pin gate open and the model sinks nothing. SFDR stays at the ideal converter's figure,
+At ff_hot with the pin at 1.7 V the array sinks 3.6 nA of leakage at code 0, with its pin gate
+open, where the model sinks nothing. SFDR stays at the ideal converter's figure,
 because the systematic INL is 0.025 LSB and the glitch charge of a few LSB steps is small.
 
 The planted fault `tests/faults/array_units_narrow.patch` draws the array's units 1 % narrower
