@@ -7,7 +7,7 @@ Vdd vdd 0 {vdd}
 
 * The core's loop is closed on an ideal full-scale sink with the pin at 1.2 V, as in the mismatch
 * bench. Vreference lifts the reference's source line and Vsource the unit's own source and body,
-* so that benches/model.py can take the unit's slope on each.
+* so that benches/model_bench.py can take the unit's slope on each.
 Xcore vdd 0 vssc iref vgu sum cd vbn vcas vcas shirova_core
 Iarray sum 0 255u
 Vpin cd 0 1.2
