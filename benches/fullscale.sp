@@ -23,7 +23,7 @@ Gleak iout 0 iout 0 {rleak > 0 ? 1/rleak : 0}
 
 .control
 set numdgt=15
-save i(vpin) v(vcas) v(xdut.sum) v(xdut.xcore.rd) v(xdut.xarray.group0) v(xdut.dump)
+save i(vpin) v(iref) v(vcas) v(xdut.sum) v(xdut.xcore.rd) v(xdut.xarray.group0) v(xdut.dump)
 
 * error at 1.2 V
 op
@@ -36,7 +36,8 @@ let vcas_v = v(vcas)
 let ref_drain_v = v(xdut.xcore.rd)
 let unit_drain_v = v(xdut.xarray.group0)
 let drain_offset_mv = 1000*(unit_drain_v - ref_drain_v)
-print sum_v vcas_v ref_drain_v unit_drain_v drain_offset_mv
+let iref_v = v(iref)
+print iref_v sum_v vcas_v ref_drain_v unit_drain_v drain_offset_mv
 
 * sweep of the pin window, then again ten times tighter for the resolution
 dc vpin 0.7 $&vtop 0.01
