@@ -215,7 +215,17 @@ def evaluate(dac, measured, supply):
     figures["sfdr_dbc"] = min(figures["sfdr_nominal_dbc"], figures["sfdr_mismatch_dbc"])
     figures["sfdr_frequency_hz"] = model.SINE_HZ
     figures["sinad_db"] = model.sinad_db(drawn)
-    return figures, worst_inl, worst_dnl
+    return figures, code_lines(transfers[worst_inl], transfers[worst_dnl], dac.sigma)
+
+
+def code_lines(inl_transfer, dnl_transfer, sigma):
+    """INL and DNL of every code with each code's own sigma, for the datasheet's linearity curve."""
+    lines = []
+    for code, (value, spread) in enumerate(zip(model.inl(inl_transfer), model.inl_sigma(sigma))):
+        lines += [f"code_{code:03d}_inl_lsb = {value:.6g}", f"code_{code:03d}_inl_sigma_lsb = {spread:.6g}"]
+    for code, (value, spread) in enumerate(zip(model.dnl(dnl_transfer), model.dnl_sigma(sigma)), start=1):
+        lines += [f"code_{code:03d}_dnl_lsb = {value:.6g}", f"code_{code:03d}_dnl_sigma_lsb = {spread:.6g}"]
+    return lines
 
 
 def main():
@@ -237,7 +247,7 @@ def main():
     measured = array_currents(run, folder, [model.PIN_NOMINAL, model.WINDOW_LOW, supply - model.HEADROOM])
 
     dac = model.Model(cell, wiring, output=output, glitch=glitch, sigma=sigma, switch_drops=switch_drops)
-    figures, worst_inl, worst_dnl = evaluate(dac, measured, supply)
+    figures, curves = evaluate(dac, measured, supply)
     figures.update({
         "unit_ua": cell.current * 1e6,
         "unit_sigma_pct": sigma * 100,
@@ -254,7 +264,7 @@ def main():
     })
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    print(f"worst INL at {worst_inl}, worst DNL at {worst_dnl}", file=sys.stderr)
+    print("\n".join(curves))
 
 
 if __name__ == "__main__":

@@ -10,8 +10,10 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "doc"))
 
 import model_bench as bench  # noqa: E402
+import plots  # noqa: E402
 import shirova_model as model  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
@@ -216,7 +218,7 @@ def ideal_measured(offset=0.0):
 
 def test_an_ideal_model_against_an_ideal_array():
     dac = model.Model(model.UnitCell(UNIT), sigma=0.01)
-    figures, _, _ = bench.evaluate(dac, ideal_measured(), SUPPLY)
+    figures, _ = bench.evaluate(dac, ideal_measured(), SUPPLY)
     assert figures["agree_lsb"] < 1e-9
     assert figures["inl_3sigma_lsb"] == pytest.approx(3 * 0.01 * numpy.sqrt(127 * 128 / 255), rel=1e-9)
     assert figures["sfdr_dbc"] == pytest.approx(68.8, abs=0.1)
@@ -225,10 +227,22 @@ def test_an_ideal_model_against_an_ideal_array():
 
 def test_an_array_off_at_full_scale_shows_in_agreement():
     dac = model.Model(model.UnitCell(UNIT))
-    figures, _, _ = bench.evaluate(dac, ideal_measured(-0.15e-6), SUPPLY)
+    figures, _ = bench.evaluate(dac, ideal_measured(-0.15e-6), SUPPLY)
     assert figures["agree_lsb"] == pytest.approx(0.15, rel=1e-9)
     assert figures["agree_code"] == 255
     assert figures["agree_high_lsb"] == pytest.approx(0.15, rel=1e-9)
+
+
+def test_curves_of_a_bowed_model_read_back_in_the_datasheet_script():
+    dac = model.Model(model.UnitCell(UNIT), floorplan=model.Floorplan(segment_rows=tuple(range(15)), bit_row=15),
+                      linear=1e-3, sigma=0.01)
+    _, curves = bench.evaluate(dac, {pin: {code: dac.predict(code, pin) for code in bench.AGREEMENT_CODES}
+                                     for pin in (model.PIN_NOMINAL, model.WINDOW_LOW, SUPPLY - model.HEADROOM)}, SUPPLY)
+    inl, inl_sigma, dnl, dnl_sigma = plots.read_linearity("\n".join(curves))
+    assert inl[128] == pytest.approx(-0.5085, abs=1e-4)
+    assert inl_sigma[128] == pytest.approx(0.01 * numpy.sqrt(128 * 127 / 255), rel=1e-5)
+    assert dnl_sigma[127] == pytest.approx(model.dnl_sigma(0.01)[127], rel=1e-5)
+    assert dnl.size == 255 and inl.size == 256
 
 
 def test_a_pin_or_code_missing_from_the_array_fails():
