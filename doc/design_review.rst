@@ -144,8 +144,8 @@ sequence were looked at. RV1 and RV4 were confirmed by simulation before they we
      - serious
      - The model builds each code from one nominal unit cell times the ideal weights, plus its own
        switch, wiring and output-resistance terms, and is compared with the full array.
-     - model bench (row ``model_agreement``) and its planted circuit fault; see below for what is
-       built.
+     - model bench (row ``model_agreement``, 0.0001 to 0.0036 LSB) and its planted circuit fault,
+       the array's units 1 % narrower than the unit cell, which reads 2.6 LSB.
    * - RV3
      - A capacitance-only extraction sees no resistance in the reference's source strap, where
        20 to 25 Ohm would spend the whole 0.3 % of fs_error.
@@ -179,8 +179,8 @@ sequence were looked at. RV1 and RV4 were confirmed by simulation before they we
        8-bit DAC at 55 to 61 dBc.
      - minor
      - Coherent sampling with 163 cycles in 16384 samples (9.949 kHz) and quantized codes.
-     - model bench (stretch row ``sfdr``) and a model test on an ideal DAC; see below for what is
-       built.
+     - model bench (stretch row ``sfdr``, 68.8 dBc at every corner) and a model test on an ideal
+       DAC, which gives 68.8 dBc, and 55 dBc with 100 samples a period.
    * - RV7
      - No crossing runs of the loop and step benches, and the passives never at the other
        extreme from the transistors.

@@ -112,8 +112,7 @@ the records, and fails when a run cannot measure. `bash benches/records.sh repor
 
 The datasheet, `doc/datasheet.md`, gives every row at the three corners with the run that made
 it. `make plots` redraws its typical curves from runs of `signoff sim` that it starts itself, two
-at a time, and `make plots-linearity` draws INL and DNL from the model bench, which fails plainly
-while the configuration has no such bench.
+at a time, and `make plots-linearity` draws INL and DNL from the model bench.
 
 ## Layout of the repository
 

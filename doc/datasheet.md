@@ -71,9 +71,9 @@ LSB is 1 uA. The Limit column gives the specification's limit, or the project's 
 | Output resistance | slope of the same sweep | 23 | 56 | 58 | GOhm | | R1, extracted |
 | Current at code 1 | IOUT at the bench load | 1.0005 | 1.0005 | 1.0038 | uA | | R3, extracted |
 | Current at code 0 | IOUT at the bench load (1.5 V) | 0.0012 | 0.0012 | 0.31 | nA | | R3, extracted |
-| INL, 3 sigma | worst over the pin window | | | | LSB | ≤ 0.5 | model, see signoff/pending |
-| DNL, 3 sigma | worst over the pin window | | | | LSB | | model, see signoff/pending |
-| Model against transistors | every sixteenth code and 255, IOUT = 1.2 V | | | | LSB | ≤ 0.1 | model, see signoff/pending |
+| INL, 3 sigma | worst over the pin window | 0.171 | 0.210 | 0.244 | LSB | ≤ 0.5 | R14, model |
+| DNL, 3 sigma | worst over the pin window | 0.125 | 0.153 | 0.177 | LSB | | R14, model |
+| Model against transistors | every sixteenth code and 255, IOUT = 1.2 V | 0.0001 | 0.0001 | 0.0036 | LSB | ≤ 0.1 | R14, model against extracted |
 | IREF pin voltage | code 255, IOUT = 1.2 V | 0.522 | 0.594 | 0.651 | V | | R1, extracted |
 | Reference return resistance | worst reference source to the VSSC port, per ampere of reference current | | | 1.18 | Ohm | ≤ 2 (project row) | R11, drawn geometry |
 
@@ -95,7 +95,7 @@ A capacitance-only extraction sees no resistance in the reference's source wirin
 | Peak current sourced out of IOUT | steps into and out of code 0 | 2.5 | 2.8 | 8.3 | uA | | R8, extracted |
 | Peak current sunk, leaving code 0 | 0 to 255 | 321 | 468 | 529 | uA | | R8, extracted |
 | Glitch charge, 0 to 255 | | 2.25 | 2.25 | 2.36 | pC | | R8, extracted |
-| SFDR | 10 kHz full-scale sine at 1 MS/s into the bench load | | | | dBc | ≥ 65 (stretch) | model, see signoff/pending |
+| SFDR | 9.949 kHz full-scale sine at 1 MS/s into the bench load | 68.8 | 68.8 | 68.8 | dBc | ≥ 65 (stretch) | R14, model |
 | Power-up time, IREF 25 us before VDD | from VDD at 1.7 V to full scale within 0.5 LSB | 2.5 | 2.9 | 3.5 | us | | R13, extracted |
 | Power-up time, IREF with VDD | same | 3.8 | 4.8 | 4.8 | us | | R7, extracted |
 | Power-up time, IREF 6 us late | same | 10.4 | 10.8 | 11.1 | us | | R7, extracted |
@@ -176,7 +176,9 @@ The curves are drawn by `doc/plots.py` (`make plots`), which starts its own runs
 
 *The drawn core, 144 × 100 um, rendered from its GDS by `make picture`. The NMOS devices sit along the bottom, the PMOS devices along the top and the two Miller capacitors over the PMOS row.*
 
-INL and DNL against code, with their 3 sigma envelope, are drawn by `make plots-linearity` from the model bench. That bench is not run yet (model, see signoff/pending), so the curve is not here.
+![INL and DNL](linearity.png)
+
+*INL and DNL against code at the pin condition that sets each worst figure, with the 3 sigma envelope of unit mismatch. Run R14, model. The steps at multiples of 16 codes are where a segment takes over from the bits, whose units sit in another row behind narrower switches.*
 
 ## Application notes
 
@@ -210,7 +212,7 @@ A production trim of full scale will follow. It corrects gain only, so it must s
 
 ## Runs
 
-The simulations used the main sign-off configuration, except R11, which uses the core's own, with one ngspice thread a run and two runs at a time. R1 to R5 are the runs of `make plots` on commit b451b8b, and R6, R7 and R9 were run on commit 9834fd0, which has the same cells and benches. R11 and R12 were run on commit b451b8b, and R13 on commit 87ed928, whose power-up bench feeds IREF from a supply of its own and starts VDD `iref_lead` later. R10 ran the flow on commit 1f4199f, and its power figures were read from the same reports with `python3 flow/run.py --report-only` on commit e518ea3. In the table, "three corners" stands for `--corner tt,ss_cold,ff_hot`.
+The simulations used the main sign-off configuration, except R11, which uses the core's own, with one ngspice thread a run and two runs at a time. R1 to R5 are the runs of `make plots` on commit b451b8b, and R6, R7 and R9 were run on commit 9834fd0, which has the same cells and benches. R11 and R12 were run on commit b451b8b, and R13 on commit 87ed928, whose power-up bench feeds IREF from a supply of its own and starts VDD `iref_lead` later. R14 was run on commit 5a872db. R10 ran the flow on commit 1f4199f, and its power figures were read from the same reports with `python3 flow/run.py --report-only` on commit e518ea3. In the table, "three corners" stands for `--corner tt,ss_cold,ff_hot`.
 
 | Run | Command | Simulated |
 |---|---|---|
@@ -227,5 +229,6 @@ The simulations used the main sign-off configuration, except R11, which uses the
 | R11 | `signoff sim signoff/shirova_core.toml core_loop straps`, three corners | extracted core alone, and the drawn straps |
 | R12 | `signoff sim signoff/shirova.toml logic` | register and decoder in Icarus |
 | R13 | `signoff sim signoff/shirova.toml powerup --at iref_lead=25e-6`, three corners, one run each | extracted core, logic in Icarus |
+| R14 | `signoff sim signoff/shirova.toml model`, three corners (`make plots-linearity`) | model built on the unit cell and the extracted core, against the extracted core in the schematic array |
 
-The model bench, which gives INL, DNL, the model's agreement with the transistors and SFDR, is not part of this tree yet and is listed in signoff/pending. The stretch row for the random full-scale error, over 16 mismatch samples at tt, reads 1.38 % at three sigma about the mean against its aim of 1 % (*Records outside CI*, section "Random full-scale error").
+The model and its bench are described in the *Shirova model* document. The stretch row for the random full-scale error, over 16 mismatch samples at tt, reads 1.38 % at three sigma about the mean against its aim of 1 % (*Records outside CI*, section "Random full-scale error").
