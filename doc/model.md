@@ -96,7 +96,8 @@ because the systematic INL is 0.025 LSB and the glitch charge of a few LSB steps
 
 The planted fault `tests/faults/array_units_narrow.patch` draws the array's units 1 % narrower
 than the unit cell. Run on a patched copy at the three corners, it put the array 2.6 LSB below
-the model at full scale, and `agree_lsb` read 2.56 to 2.66 LSB.
+the model at full scale, and `agree_lsb` read 2.56 to 2.66 LSB. The fault's own run of the row
+under `signoff run --only faults` read the same.
 
 ## Limits
 
