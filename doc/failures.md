@@ -116,3 +116,13 @@ With VDD at 0 V and the pin held at 1.2 V, IOUT sinks 3.3 to 6.6 mA. The cause i
 be the drain junction of the park cell's transmission-gate PMOS into its well at VDD, but the
 path was not probed. It is not fixed, and the datasheet states that the pin must not be driven
 above 0.3 V while VDD is off.
+
+## The Miller-capacitor fault stopped failing once the core was extracted
+
+The planted fault that drew the two Miller MIM units at a tenth of their width changed only the
+core's schematic. Once the main configuration simulated the extracted core, the fault's copy still
+had the full capacitance in its layout, and phase_margin passed. Shrinking the MIM units in the
+layout script as well broke the script's plate wiring, because the wires are placed for 30 um
+plates. The fault now leaves the second unit, CC2, out of both the schematic and the layout script,
+which halves the capacitance, still passes DRC and LVS, and takes the code-1 margin at ff_hot to
+50.5 degrees (row phase_margin_code1, at least 55).
