@@ -34,55 +34,46 @@ the way in `doc/failures.md`.
 
 ## Results
 
-Every figure below is from `signoff run signoff/shirova.toml` on this repository with the core's
-schematic, made before the large-step boost was added, at the corners tt (1.8 V, 27 C), ss_cold (1.7 V,
-−40 C, passives high) and ff_hot (1.9 V, 125 C, passives low). The worst corner is named.
+Every figure below is from `.ci/run` on a fresh clone of this repository (tests, then
+`signoff run` on both configurations), which ended in SIGNOFF PASS for `signoff/shirova.toml`
+and for `signoff/shirova_core.toml` and took 12 min 10 s on 8 cores. The main configuration
+simulates the drawn core as extracted (capacitance only) inside the schematic array, park cell,
+dump follower and drivers, so every analog row below is an extracted-core figure, although
+signoff's row lines say "on the schematic" because the other cells are schematics. The corners
+are tt (1.8 V, 27 C), ss_cold (1.7 V, −40 C, passives high) and ff_hot (1.9 V, 125 C, passives
+low), and the worst one is named.
 
 | Row | Limit | Result | Corner |
 |---|---|---|---|
-| Full-scale change over the pin window | ≤ 0.1 LSB | 0.0001 LSB | tt |
-| Systematic full-scale error at 1.2 V | ≤ 0.3 % | 0.069 % | ss_cold |
-| 127 to 128 settling | ≤ 400 ns | 10.7 ns | ff_hot |
+| Full-scale change over the pin window | ≤ 0.1 LSB (stretch 0.02) | 0.00011 LSB | ff_hot |
+| Systematic full-scale error at 1.2 V | ≤ 0.3 % | 0.130 % | ss_cold |
+| Random full-scale error at 3 sigma, 16 mismatch samples (stretch project row) | ≤ 1 % | 1.38 %, missed | tt |
+| Unit mismatch, sigma(I)/I of 64 unit cells (project row) | ≤ 1.2 % | 0.92 % | ss_cold |
+| INL at 3 sigma over the pin window (model) | ≤ 0.5 LSB | 0.24 LSB | ss_cold |
+| Model against the transistors, every sixteenth code and 255 | ≤ 0.1 LSB | 0.0036 LSB | ff_hot |
+| SFDR of a 9.949 kHz full-scale sine at 1 MS/s (model, stretch row) | ≥ 65 dBc | 68.8 dBc | ss_cold |
+| 127 to 128 settling | ≤ 400 ns | 11.1 ns | ff_hot |
 | Phase margin, codes 16 and 255, both pin ends | ≥ 55 deg | 79.2 deg | ff_hot |
-| Phase margin at code 1 (project row) | ≥ 55 deg | 66.1 deg | ff_hot |
+| Phase margin at code 1 (project row) | ≥ 55 deg | 62.7 deg | ff_hot |
 | Output noise at 10 kHz, full scale | ≤ 150 pA/rtHz | 110 pA/rtHz | tt |
-| Supply current at code 255 | ≤ 150 uA | 54.3 uA | tt |
-| Whole circuit, code sequence against code × IREF/8 | ≤ 1 LSB | 0.29 LSB | ff_hot |
-| Same samples against their own DC current (project row) | ≤ 0.5 LSB | 0.31 LSB | ff_hot |
+| Supply current at code 255 | ≤ 150 uA | 57.0 uA | tt |
+| Whole circuit, code sequence against code × IREF/8 | ≤ 1 LSB | 0.42 LSB | ss_cold |
+| Same samples against their own DC current (project row) | ≤ 0.5 LSB | 0.30 LSB | ff_hot |
 | Logic testbench mismatches, codes compared, unknowns after reset | 0, 256, 0 | 0, 256, 0 | Icarus |
 | Routed logic: violations, antenna, setup and hold slack | 0, 0, ≥ 0, ≥ 0 | 0, 0, 496 ns, 0.22 ns | slow and fast Liberty |
+| Drawn core alone: phase margin with a bench current into SUM | ≥ 55 deg | 80.8 deg | ff_hot |
+| Drawn core alone: reference source strap and VSSC line | ≤ 2 Ohm | 1.18 Ohm | geometry |
 
-The configuration now simulates the extracted core inside the schematic array, park cell, dump
-follower and drivers. So far that has been run with `signoff sim` for the benches below, against the
-same runs with `--schematic`.
+The three planted faults (thermometer off by one, the second Miller MIM unit left out, the array's
+units drawn 1 % narrow) were each caught, and so was the drawn core's reference source strapped
+to VSS, by LVS. The code sequence includes steps from codes 1, 2 and 15 up to 128, 192 and 255,
+which the large-step boost in the core settles (`doc/records.md`). The crossings, the code-0
+glitches and power-up are run outside CI by `make records` and are in `doc/records.md`. The
+datasheet is `doc/datasheet.md`, and the model is described in `doc/model.md`.
 
-| Row | Limit | Extracted core | Schematic core | Corner |
-|---|---|---|---|---|
-| Full-scale change over the pin window | ≤ 0.1 LSB | 0 (resolution 0.0001 LSB) | 0 (resolution 0.0001 LSB) | tt |
-| Systematic full-scale error at 1.2 V | ≤ 0.3 % | 0.071 % | 0.035 % | tt |
-| 127 to 128 settling | ≤ 400 ns | 6.0 ns | 9.4 ns | tt |
-| Phase margin, codes 16 and 255, both pin ends | ≥ 55 deg | 91.4 deg | 96.2 deg | tt |
-| Phase margin, codes 16 and 255, both pin ends | ≥ 55 deg | 79.2 deg | 85.2 deg | ff_hot |
-| Phase margin at code 1 (project row) | ≥ 55 deg | 71.6 deg | 76.4 deg | tt |
-| Phase margin at code 1 (project row) | ≥ 55 deg | 62.7 deg | 65.5 deg | ff_hot |
-
-The model bench builds the Python model at each corner from block simulations of its own and
-compares it with the nominal transistor array (`doc/model.md`). It has been run with `signoff sim`
-at the three corners, extracted core inside the schematic array.
-
-| Row | Limit | Result | Corner |
-|---|---|---|---|
-| Model against the transistors, every sixteenth code and 255, pin at 1.2 V | ≤ 0.1 LSB | 0.0036 LSB | ff_hot |
-| INL at 3 sigma, worst over the pin window | ≤ 0.5 LSB | 0.24 LSB | ss_cold |
-| SFDR of a 9.949 kHz full-scale sine at 1 MS/s (stretch row) | ≥ 65 dBc | 68.8 dBc | ss_cold |
-
-The drawn core also passes its own configuration, `signoff/shirova_core.toml`, which is described
-in `doc/layout.md` together with the reference drain offset that the extraction shows.
-
-From a supply ramp, full scale settles within 0.5 LSB at most 3.5 us after VDD reaches 1.7 V when
-IREF has been applied 25 us earlier and has pulled its pin to the top of its compliance, and at most
-11.1 us after it when IREF arrives 6 us after the ramp began (ff_hot in both cases; extracted core,
-`make records`, in the records outside CI). The whole-circuit benches wait 8.5 us. What is not met or not built yet is listed in `signoff/pending`, with its reason.
+`signoff run signoff/shirova.toml --release` on the same clone ended in SIGNOFF PASS
+(10 min 32 s). The stretch row for the random full-scale error is missed and is listed with
+its figure in `signoff/pending`, together with anything else that is not met.
 
 ## Getting started
 
