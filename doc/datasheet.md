@@ -66,7 +66,7 @@ LSB is 1 uA. The Limit column gives the specification's limit, or the project's 
 |---|---|---|---|---|---|---|---|
 | Full-scale current | code 255, IOUT = 1.2 V | 255.065 | 255.182 | 255.331 | uA | | R1, extracted |
 | Systematic full-scale error | against 255/8 × IREF, IOUT = 1.2 V | 0.025 | 0.071 | 0.130 | % | ≤ 0.3 | R1, extracted |
-| Random full-scale error, 3 sigma | mismatch samples, IOUT = 1.2 V | | | | % | | not run yet |
+| Random full-scale error, 3 sigma | 16 mismatch samples, IOUT = 1.2 V, tt | | 1.38 | | % | ≤ 1 (project, stretch, missed) | R15, extracted |
 | Full-scale change over the pin window | code 255, IOUT 0.7 V to VDD − 0.2 V | 0.000016 | 0.000018 | 0.000105 | LSB | ≤ 0.1 (stretch 0.02) | R1, extracted |
 | Output resistance | slope of the same sweep | 23 | 56 | 58 | GOhm | | R1, extracted |
 | Current at code 1 | IOUT at the bench load | 1.0005 | 1.0005 | 1.0038 | uA | | R3, extracted |
@@ -230,5 +230,6 @@ The simulations used the main sign-off configuration, except R11, which uses the
 | R12 | `signoff sim signoff/shirova.toml logic` | register and decoder in Icarus |
 | R13 | `signoff sim signoff/shirova.toml powerup --at iref_lead=25e-6`, three corners, one run each | extracted core, logic in Icarus |
 | R14 | `signoff sim signoff/shirova.toml model`, three corners (`make plots-linearity`) | model built on the unit cell and the extracted core, against the extracted core in the schematic array |
+| R15 | `signoff run signoff/shirova.toml` in `.ci/run` on a fresh clone at commit 20c3c91, row fs_error_spread (bench fullscale_spread, 16 samples at tt) | extracted core in the schematic array, every device's mismatch drawn |
 
 The model and its bench are described in the *Shirova model* document. The stretch row for the random full-scale error, over 16 mismatch samples at tt, reads 1.38 % at three sigma about the mean against its aim of 1 % (*Records outside CI*, section "Random full-scale error").
