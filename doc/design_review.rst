@@ -191,7 +191,9 @@ sequence were looked at. RV1 and RV4 were confirmed by simulation before they we
      - ``records/crossings.toml``, kept outside signoff/, defines five crossings with their own
        passives, and ``make records`` runs each block's shortest bench there.
      - ``make records`` into ``doc/records.md``. Before the boost the dac rows missed at the three
-       hot crossings (up to 1.8 LSB on 1 to 255); with it they are met. Every other row held.
+       hot crossings (up to 1.8 LSB on 1 to 255); with it they are met. Every other row held. Two of
+       the three crossings are kept as project rows, ``function_against_dc_ff_low_supply`` and
+       ``function_against_dc_ss_hot``; the third has its passives high, which ``at`` cannot set.
    * - RV8
      - The bench IREF gave no current until VDD exceeded V(IREF), so IREF never came first.
      - minor

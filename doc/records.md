@@ -232,3 +232,9 @@ Each large step of the dac sequence, timed from its clock edge to its last entry
 | 2 to 192 (sample 33) | 206.8 | not within by 950.0 |
 
 At ff_hot every step up from codes 1, 2 and 15 is within 0.5 LSB by 560 ns but not within 0.1 LSB at its sample: what remains is the slow decay of the reference gate line after the dip on SUM, which the boost shortens but cannot remove (see the design failures). The worst sample against its own DC current is 128 to 255 at ff_hot, 0.30 LSB low.
+
+Two of the hot crossings are now project rows of `signoff/shirova.toml` that CI runs:
+`function_against_dc_ff_low_supply` (ff_hot at 1.7 V, 0.32 LSB) and `function_against_dc_ss_hot`
+(ss_cold at 125 C, 0.25 LSB), from `signoff sim signoff/shirova.toml dac -j 5` on the commit that
+adds them. The third, ff at 1.9 V and 125 C with the passives high, stays here, because `--at`
+cannot move the passives.
