@@ -36,7 +36,7 @@ the way in `doc/failures.md`.
 
 Every figure below is from `.ci/run` on a fresh clone of this repository (tests, then
 `signoff run` on both configurations), which ended in SIGNOFF PASS for `signoff/shirova.toml`
-and for `signoff/shirova_core.toml` and took 12 min 10 s on 8 cores. The main configuration
+and for `signoff/shirova_core.toml` and took 13 min 12 s on 8 cores. The main configuration
 simulates the drawn core as extracted (capacitance only) inside the schematic array, park cell,
 dump follower and drivers, so every analog row below is an extracted-core figure, although
 signoff's row lines say "on the schematic" because the other cells are schematics. The corners
@@ -59,6 +59,8 @@ low), and the worst one is named.
 | Supply current at code 255 | ≤ 150 uA | 57.0 uA | tt |
 | Whole circuit, code sequence against code × IREF/8 | ≤ 1 LSB | 0.42 LSB | ss_cold |
 | Same samples against their own DC current (project row) | ≤ 0.5 LSB | 0.30 LSB | ff_hot |
+| Same, ff at 1.7 V and 125 C (project row, a crossing) | ≤ 0.5 LSB | 0.32 LSB | ff_hot at 1.7 V |
+| Same, ss at 1.7 V and 125 C (project row, a crossing) | ≤ 0.5 LSB | 0.25 LSB | ss_cold at 125 C |
 | Logic testbench mismatches, codes compared, unknowns after reset | 0, 256, 0 | 0, 256, 0 | Icarus |
 | Routed logic: violations, antenna, setup and hold slack | 0, 0, ≥ 0, ≥ 0 | 0, 0, 496 ns, 0.22 ns | slow and fast Liberty |
 | Drawn core alone: phase margin with a bench current into SUM | ≥ 55 deg | 80.8 deg | ff_hot |
@@ -71,8 +73,8 @@ which the large-step boost in the core settles (`doc/records.md`). The crossings
 glitches and power-up are run outside CI by `make records` and are in `doc/records.md`. The
 datasheet is `doc/datasheet.md`, and the model is described in `doc/model.md`.
 
-`signoff run signoff/shirova.toml --release` on the same clone ended in SIGNOFF PASS
-(10 min 32 s). The stretch row for the random full-scale error is missed and is listed with
+`signoff run signoff/shirova.toml --release`, run on the clone of the previous CI run (the same
+circuits, before the two crossing rows were added), ended in SIGNOFF PASS (10 min 32 s). The stretch row for the random full-scale error is missed and is listed with
 its figure in `signoff/pending`, together with anything else that is not met.
 
 ## Getting started
