@@ -126,3 +126,56 @@ layout script as well broke the script's plate wiring, because the wires are pla
 plates. The fault now leaves the second unit, CC2, out of both the schematic and the layout script,
 which halves the capacitance, still passes DRC and LVS, and takes the code-1 margin at ff_hot to
 50.5 degrees (row phase_margin_code1, at least 55).
+
+## Entering code 0 sourced current out of IOUT
+
+Entering code 0 sourced 70 to 100 uA out of IOUT for about 0.5 ns, and leaving it sank a 420 to
+830 uA spike. With the pin at 1.5 V the pull-up was still off, and the current was the gate charge
+of the transmission gate's 40 um PMOS, whose gate was ZERO itself while the NMOS gate switched one
+inverter later. On 255 to 0, with the pin near 0.73 V, the pull-up and the NMOS did overlap, which
+the pin figure hid because 255 uA was still flowing. The exit spike is the parked drain (0.94 V)
+charging from the pin. The park cell now makes its own non-overlapping enables from ZERO (a weak
+delay inverter, a NAND for the pull-up and keep-alive, a NOR for the gate), drives both gates
+through slew-limited devices so that their charge largely cancels, and its PMOS is 16 um. At most
+11 uA is sourced now, and the exit spike is 200 to 520 uA.
+
+## The drawn core had no ports in LVS
+
+Magic's `edit`, issued after the devices were placed, made the last placed device the edit cell,
+so the port labels went into it and not into the top cell. The script now draws the top cell's
+metal and labels before the devices go in, and fails on Magic's error messages.
+
+## via1 cuts missing or under size in the drawn core
+
+The gate pad of RS (L = 0.15 um) is narrower than a via1 with its metal1 enclosure, which broke
+via.5a; the gate bar is now widened where the pad is narrower. With RZ at L = 13 its pad centre fell
+off the 5 nm grid, snapping shrank the via1 to 0.255 um (minimum 0.26 um), Magic drew no cut and
+LVS found N2 open at RZ. The pad centre is now snapped before the vias are drawn. The one-finger
+boost devices (W = 1 and 1.5 um) were too narrow for two stacked metal2 bars, and a `flat` option
+puts those bars side by side.
+
+## The strap resistance was computed optimistically
+
+The first figure for the reference's source strap counted the dummy stripes as current paths (10
+instead of 6) and left out temperature and the models' width shrink. Done properly it was
+2.43 Ohm, over the 2 Ohm row. The VSSC bar over the reference sources is now 6 um tall instead of
+4 um, which gives more via1 cuts and a shorter metal1 run, and the calculation counts only the
+current entering each stripe beyond its bar and each strap's share of the current along the rail:
+1.18 Ohm at the high resistor corner and 125 C.
+
+## The model sat up to 0.044 LSB below the array
+
+The model first took the unit cell's own switch drop for every group. The cell's 0.5 um switch
+drops 6.1 mV where a segment's 8 um switch drops 3.7 mV at the same current density (ss_cold),
+because the kit's narrow device is weaker, so the array's unit drains sit 2.4 mV higher than the
+model assumed. The model bench now simulates one switch of each group's width carrying its group's
+current and adds a drop term for each group. Without the VSS and SUM wiring terms the model read
+0.11 to 0.13 LSB low, so those stay in.
+
+## Tight DC tolerances failed to converge
+
+The unit-cell deck of the model failed its operating point at ss_cold (NaN) with reltol 1e-9,
+abstol 1e-18 and vntol 1e-12; it now runs at 1e-7, 1e-15 and 1e-10. The fullscale bench's second,
+ten times tighter sweep (reltol 1e-8, abstol 1e-16) failed to converge on one mismatch sample at
+25 of its 91 points and took about 25 minutes. The spread row now runs its own deck, the full-scale
+operating point at 1.2 V alone, which takes seconds a sample.
