@@ -3,19 +3,26 @@
 // Input register and segment decoder of the DAC. The four MSBs of the code
 // become 15 thermometer lines (line k is high while code[7:4] > k), the four
 // LSBs pass straight to the binary groups of 1, 2, 4 and 8 units, and a ZERO
-// line marks code 0. All 20 lines leave from flip-flops loaded on the rising
-// edge of clk, so decoder glitches never reach the switches, and rst_n low
-// clears the register to code 0 at once.
+// line marks code 0. All lines leave from flip-flops loaded on the rising
+// edge of clk, so decoder glitches never reach the switches. rst_n low clears
+// the register to code 0 at once. en low does the same and raises the sleep
+// line, which powers the analog cells down; en high drops sleep at the next
+// rising edge with the lines still at code 0, so the analog cells wake through
+// the code-0 keep-alive state and the edge after that loads a code.
 module shirova_logic (
     input  logic        clk,
     input  logic        rst_n,
+    input  logic        en,
     input  logic [7:0]  code,
-    output logic [19:0] lines
+    output logic [20:0] lines
 );
 
     localparam logic [19:0] CODE_ZERO = 20'h80000;
 
     logic [19:0] decoded;
+    logic [19:0] segments;
+    logic        sleep;
+    logic        clear_n;
 
     // thermometer, binary and zero lines
     for (genvar k = 0; k < 15; k++) begin : thermometer
@@ -24,18 +31,34 @@ module shirova_logic (
     assign decoded[18:15] = code[3:0];
     assign decoded[19] = code == 8'd0;
 
-    always @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
-            lines <= CODE_ZERO;
+    assign clear_n = rst_n & en;
+
+    always @(posedge clk or negedge en) begin
+        if (!en)
+            sleep <= 1'b1;
         else
-            lines <= decoded;
+            sleep <= 1'b0;
     end
 
+    always @(posedge clk or negedge clear_n) begin
+        if (!clear_n)
+            segments <= CODE_ZERO;
+        else if (sleep)
+            segments <= CODE_ZERO;
+        else
+            segments <= decoded;
+    end
+
+    assign lines = {sleep, segments};
+
 `ifndef SYNTHESIS
-    // Apply a reset that is already low at time 0. d_cosim sets its inputs
-    // before the register's process first waits, so such a reset brings no
-    // negedge and the lines would stay unknown until the first clock.
-    initial #0 if (rst_n === 1'b0) lines = CODE_ZERO;
+    // Apply a reset or power-down that is already low at time 0. d_cosim sets
+    // its inputs before the register's processes first wait, so such a level
+    // brings no negedge and the lines would stay unknown until the first clock.
+    initial #0 begin
+        if (rst_n === 1'b0 || en === 1'b0) segments = CODE_ZERO;
+        if (en === 1'b0) sleep = 1'b1;
+    end
 `endif
 
 endmodule

@@ -1,11 +1,13 @@
-* Shirova analog cells: core, code-0 park, unit array, dump follower and 19 switch drivers
+* Shirova analog cells: core, power control, code-0 park, unit array, dump follower and 19 switch drivers
 
 * VCAS and VCASG are the two sides of the gain chain's loop-break point: the level above joins
 * them, and the loop bench injects its probe between them.
-.subckt shirova_analog VDD VSS IREF IOUT L0 L1 L2 L3 L4 L5 L6 L7 L8 L9 L10 L11 L12 L13 L14
-+ L15 L16 L17 L18 ZERO VCAS VCASG
+.subckt shirova_analog VDD VSS IREF IOUT EN READY L0 L1 L2 L3 L4 L5 L6 L7 L8 L9 L10 L11 L12 L13 L14
++ L15 L16 L17 L18 ZERO SLEEP VCAS VCASG
 
 Xcore VDD VSS VSSC IREF VGU SUM CD VBN VCAS VCASG shirova_core
+
+Xpower VDD VSS EN READY SLEEP IREF VGU VCAS shirova_power
 
 Xpark VDD VSS VBN ZERO SUM CD IOUT shirova_park
 
