@@ -6,8 +6,20 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := shirova_core shirova_park shirova_array shirova_driver shirova_dump shirova_unit
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist logic layout picture logic-test flow test dac-tt signoff records plots plots-linearity clean
-all: netlist logic layout
+.PHONY: all deps netlist logic layout picture logic-test flow test dac-tt signoff records plots plots-linearity clean
+all: deps netlist logic layout
+
+# Packages from requirements.txt, Debian's on its "# apt:" lines, installed again when the list changes
+DEPS := build/requirements.stamp
+deps: $(DEPS)
+
+$(DEPS): requirements.txt
+	@mkdir -p build
+	@missing=$$(for package in $$(sed -nE 's/^# apt:[[:space:]]*//p' $<); do \
+	  dpkg -s $$package >/dev/null 2>&1 || echo $$package; done); \
+	if [ -n "$$missing" ]; then apt-get update -qq && apt-get install -y -qq $$missing; fi
+	python3 -m pip install -q --disable-pip-version-check --root-user-action=ignore -r $<
+	touch $@
 
 STIMULI := benches/step_codes.inc benches/supply_codes.inc benches/dac_codes.inc benches/exits_codes.inc
 
@@ -73,19 +85,12 @@ dac-tt: all
 records: all
 	bash benches/records.sh
 
-# Datasheet curves: each run of signoff sim uses two cores, one a corner. The venv takes the
-# system's packages and adds what is missing, so it works with an empty HOME.
-PLOT_PYTHON := build/venv/bin/python3
+# Datasheet curves: each run of signoff sim uses two cores, one a corner
+plots: all
+	MPLCONFIGDIR=build/matplotlib python3 doc/plots.py
 
-$(PLOT_PYTHON):
-	python3 -m venv --system-site-packages build/venv
-	$(PLOT_PYTHON) -m pip install -q --no-cache-dir numpy matplotlib
-
-plots: all $(PLOT_PYTHON)
-	MPLCONFIGDIR=build/matplotlib $(PLOT_PYTHON) doc/plots.py
-
-plots-linearity: all $(PLOT_PYTHON)
-	MPLCONFIGDIR=build/matplotlib $(PLOT_PYTHON) doc/plots.py linearity
+plots-linearity: all
+	MPLCONFIGDIR=build/matplotlib python3 doc/plots.py linearity
 
 signoff: all
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done

@@ -13,8 +13,8 @@
 
 Vdd vdd 0 {vdd}
 Vpin iout 0 1.2
-Xdut vdd 0 iref iout l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 l16 l17 l18 zero
-+ vcas vcas shirova_analog
+Xdut vdd 0 iref iout en ready l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 l16 l17 l18 zero
++ sleep vcas vcas shirova_analog
 Gleak iout 0 iout 0 {rleak > 0 ? 1/rleak : 0}
 
 * The change over the window is pA to nA against 255 uA, so the solution must converge far below the

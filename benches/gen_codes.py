@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
-"""Print the stimulus of a whole-circuit bench (supply ramp, CLK, RST_N and CODE) for one sequence."""
+"""Print the stimulus of a whole-circuit bench (supply ramp, EN, CLK, RST_N and CODE) for one sequence."""
 
+import math
 import sys
 
-from sequences import EDGE_TIME, PERIOD, RAMP, RESET_END, SEQUENCES, edge, stop_time
+from sequences import CLOCK_START, EDGE_TIME, PERIOD, RAMP, RESET_END, SEQUENCES, edge, stop_time
 
 
 def pwl(points):
@@ -30,13 +31,16 @@ def main(name):
     for index in range(len(sequence) + 1):
         print(f".csparam edge{index}={edge(index):.6g}")
     print(f"Vdd vdd 0 PWL(0 0 {RAMP:.6g} {{vdd}})")
-    print(f"Vclk clk_source 0 PULSE(0 {{vdd}} {edge(0) - PERIOD:.6g} {EDGE_TIME:.6g} {EDGE_TIME:.6g}"
+    # EN tied high: it rises with VDD
+    print(f"Ven en_source 0 PWL(0 0 {RAMP:.6g} {{vdd}})")
+    first = edge(0) - math.floor((edge(0) - CLOCK_START) / PERIOD + 1e-9) * PERIOD
+    print(f"Vclk clk_source 0 PULSE(0 {{vdd}} {first:.6g} {EDGE_TIME:.6g} {EDGE_TIME:.6g}"
           f" {PERIOD / 2 - EDGE_TIME:.6g} {PERIOD:.6g})")
     print(f"Vrst rst_source 0 PWL(0 0 {RESET_END:.6g} 0 {RESET_END + EDGE_TIME:.6g} {{vdd}})")
     for bit in range(8):
         print(f"Vcode{bit} code{bit}_source 0 PWL({pwl(code_bit(sequence, bit))})")
     # driver resistance of the bench's own logic
-    for node in ["clk", "rst"] + [f"code{bit}" for bit in range(8)]:
+    for node in ["en", "clk", "rst"] + [f"code{bit}" for bit in range(8)]:
         print(f"R{node} {node}_source {node} 1k")
 
 

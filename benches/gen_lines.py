@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Print the 20 register lines of a DC or AC bench: from the parameter code, or with 'swept' from the voltage of node codev."""
+"""Print the register lines and EN of a DC or AC bench: from the parameter code, or with 'swept' from the voltage of node codev."""
 
 import sys
 
@@ -24,6 +24,11 @@ def main(swept):
     zero = "vdd*max(1-floor(v(codev)+0.5),0)" if swept else "vdd*max(1-code,0)"
     print(source.format("zero", "linez", zero))
     print("Rzero linez zero 1k")
+    # awake and enabled; a power-down bench alters these two sources
+    print("Vsleep linesleep 0 0")
+    print("Rsleep linesleep sleep 1k")
+    print("Venable enable 0 {vdd}")
+    print("Renable enable en 1k")
 
 
 if __name__ == "__main__":

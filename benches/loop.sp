@@ -7,8 +7,8 @@
 .include iref.inc
 
 Vdd vdd 0 {vdd}
-Xdut vdd 0 iref iout l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 l16 l17 l18 zero
-+ vcas vcasg shirova_analog
+Xdut vdd 0 iref iout en ready l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 l16 l17 l18 zero
++ sleep vcas vcasg shirova_analog
 
 * bench load, returned so that the pin sits at the window's end at this code
 Vreturn return 0 {0.7 + pin_high*(vdd - 0.9) + 3k*code*iref/8}

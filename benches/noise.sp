@@ -7,8 +7,8 @@
 .include iref.inc
 
 Vdd vdd 0 {vdd}
-Xdut vdd 0 iref iout l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 l16 l17 l18 zero
-+ vcas vcas shirova_analog
+Xdut vdd 0 iref iout en ready l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 l16 l17 l18 zero
++ sleep vcas vcas shirova_analog
 
 * The pin is held by an ideal source, so the load's own noise is left out. Hsense turns the
 * pin current into a voltage of 1 V per A for .noise.

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Time from VDD reaching 1.7 V until full scale stays within 0.5 LSB, from the powerup bench's wrdata."""
+"""Peak pin current over the whole power-up, and the time from VDD reaching 1.7 V until full scale stays within 0.5 LSB."""
 
 import sys
 from pathlib import Path
@@ -25,9 +25,21 @@ def powerup_time(time, current, supply):
     return settling_time(time, current, ready, final, LSB / 2), final
 
 
+def peak(time, current):
+    """(largest current sunk over the whole run, its time), the lead of IREF before VDD included."""
+    index = int(numpy.argmax(current))
+    return current[index], time[index]
+
+
 def main(folder):
-    table = read_wrdata(Path(folder) / "powerup.dat", 4)
-    settle, final = powerup_time(table[:, 0], table[:, 1], table[:, 3])
+    table = read_wrdata(Path(folder) / "powerup.dat", 6)
+    time, current, supply, gate = table[:, 0], table[:, 1], table[:, 3], table[:, 5]
+    settle, final = powerup_time(time, current, supply)
+    largest, when = peak(time, current)
+    print(f"powerup_peak_ua = {largest * 1e6:.3f}")
+    print(f"powerup_peak_at_us = {when * 1e6:.3f}")
+    print(f"powerup_peak_vdd_v = {numpy.interp(when, time, supply):.3f}")
+    print(f"vgu_peak_v = {gate.max():.3f}")
     print(f"powerup_us = {settle * 1e6:.3f}")
     print(f"final_ua = {final * 1e6:.3f}")
 

@@ -53,13 +53,19 @@ simulate() {
     start "$crossings" step "$corner"
     start "$crossings" exits "$corner"
     start "$crossings" powerup "$corner" "iref_lead=25e-6"
+    start "$crossings" powerup "$corner" "iref_lead=0"
     start "$crossings" powerup "$corner" "iref_lead=-6e-6"
+    start "$crossings" powerdown "$corner"
+    start "$crossings" ready "$corner"
+    start "$crossings" sleep "$corner"
+    start "$crossings" unpowered "$corner"
   done
   for corner in tt ss_cold ff_hot; do
     start "$locked" exits "$corner"
   done
   for corner in tt ss_cold ff_hot; do
     start "$locked" powerup "$corner" "iref_lead=25e-6"
+    start "$locked" powerup "$corner" "iref_lead=0"
     start "$locked" powerup "$corner" "iref_lead=-6e-6"
   done
 
@@ -116,7 +122,7 @@ report() {
   echo "power-up benches at the locked corners, as \`signoff sim\` printed them, followed by every figure of the"
   echo "run. A run that missed a row still measured, so its figures stand. A failed run's figures must not be"
   echo "used. In the power-up runs IREF leads the VDD ramp by \`iref_lead\`, so 25e-6 applies it 25 us before VDD"
-  echo "and -6e-6 applies it 6 us after the ramp began."
+  echo "0 applies it with VDD, and -6e-6 applies it 6 us after the ramp began."
   echo
   echo "| Run | Configuration | Bench | Corner | --at | Outcome | Simulated |"
   echo "|---|---|---|---|---|---|---|"

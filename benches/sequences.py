@@ -3,6 +3,7 @@
 PERIOD = 1e-6          # update clock
 RAMP = 2e-6            # VDD from 0 to its corner value
 RESET_END = 4e-6       # RST_N released, between clock edges
+CLOCK_START = 2.5e-6   # CLK runs from the first edge after this, so a clock edge wakes the IP early
 FIRST_EDGE = 10.5e-6   # first rising edge that loads a sequence code; the wait covers power-up
 EDGE_TIME = 2e-9       # 10-90 % of CLK, RST_N and CODE
 SAMPLE_BEFORE = 50e-9  # each code is read this long before the next rising edge

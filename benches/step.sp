@@ -6,7 +6,7 @@
 .include step_codes.inc
 .include iref.inc
 
-Xdut vdd 0 iref iout clk rst code0 code1 code2 code3 code4 code5 code6 code7 shirova
+Xdut vdd 0 iref iout clk rst en code0 code1 code2 code3 code4 code5 code6 code7 shirova
 
 * bench load
 Vreturn return 0 1.5

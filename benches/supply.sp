@@ -6,7 +6,7 @@
 .include supply_codes.inc
 .include iref.inc
 
-Xdut vdd 0 iref iout clk rst code0 code1 code2 code3 code4 code5 code6 code7 shirova
+Xdut vdd 0 iref iout clk rst en code0 code1 code2 code3 code4 code5 code6 code7 shirova
 
 Vpin iout 0 1.2
 

@@ -81,8 +81,8 @@ T {MN2 and MP2 form an always-on pass gate sized
 like the input inverter, so INT lags IN by about
 one inverter delay and the two paths match.} 120 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 620 -360 0 0 {name=MP3
-L=0.15
-W=2
+L=0.25
+W=3.5
 nf=1
 mult=1
 model=pfet_01v8
@@ -101,8 +101,8 @@ spiceprefix=X
 C {devices/lab_pin.sym} 640 -210 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 640 -240 0 1 {name=l16 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 620 40 0 0 {name=MP4
-L=0.15
-W=2
+L=0.25
+W=3.5
 nf=1
 mult=1
 model=pfet_01v8
@@ -120,9 +120,12 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 640 190 0 1 {name=l19 lab=VSS}
 C {devices/lab_pin.sym} 640 160 0 1 {name=l20 lab=VSS}
-T {MP3 and MP4 are strong pull-ups (W = 2 at minimum L)
-that charge one switch gate (W = 8, L = 0.15) and
-10 fF of wire in about 0.2 ns.} 760 -400 0 0 0.2 0.2 {}
+T {MP3 and MP4 are strong pull-ups that charge one switch
+gate (W = 8, L = 0.15) and 10 fF of wire in about 0.2 ns.
+L = 0.25 rather than the minimum: in power-down every
+driver holds MP3 off with VDD across it, and a 0.15 um
+PMOS leaks about 0.2 uA/um at ff, 125 C against 30 pA/um
+at 0.25 um. W = 3.5 keeps the drive of W = 2 at 0.15 um.} 760 -400 0 0 0.2 0.2 {}
 T {MN3 and MN4 are weak pull-downs (W = 0.42, L = 0.5),
 so a falling output lags the rising one and ON and OFF
 cross above 0.75 VDD. One switch of the pair is then
