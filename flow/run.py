@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Run the stock OpenROAD flow on the logic and print its routing, timing and power figures."""
+"""Run the stock OpenROAD flow on the logic and print its routing, timing and supply current figures."""
 
 import argparse
 import math
@@ -21,6 +21,11 @@ CORNER_SLACK = re.compile(r"^corner (\S+) (setup|hold)_slack (.*)$", re.MULTILIN
 POWER_SECTION = re.compile(r"^finish report_power\n(.*?)(?=^=+$|\Z)", re.MULTILINE | re.DOTALL)
 POWER_CORNER = re.compile(r"^Corner: (\S+)$", re.MULTILINE)
 POWER_TOTAL = re.compile(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", re.MULTILINE)
+SUPPLY_CLOCK = re.compile(r"^clock clk period_ns (.*)$", re.MULTILINE)
+SUPPLY_CORNER = re.compile(r"^corner (\S+) supply_v (\S+) temperature_c (\S+) liberty (\S+)$", re.MULTILINE)
+
+# The datasheet gives the supply current with CLK at 1 MHz.
+CLOCK_PERIOD_NS = 1000.0
 
 # OpenSTA reports an unconstrained corner as a slack of about 1e30
 UNCONSTRAINED_NS = 1e6
@@ -70,7 +75,18 @@ def parse_corner_slack(text, corners=CORNERS):
     }
 
 
+def number(text, what):
+    try:
+        value = float(text)
+    except ValueError:
+        raise FlowError(f"{what} is not a number: {text!r}") from None
+    if not math.isfinite(value):
+        raise FlowError(f"{what} is {text}")
+    return value
+
+
 def parse_power(text, corners=CORNERS):
+    """{corner: (total, leakage)} in watts from the finish report's power section."""
     sections = POWER_SECTION.findall(text)
     if len(sections) != 1:
         raise FlowError(f"the finish report holds {len(sections)} power reports, expected one")
@@ -80,19 +96,51 @@ def parse_power(text, corners=CORNERS):
         totals = POWER_TOTAL.findall(body)
         if len(totals) != 1:
             raise FlowError(f"the power report at {corner} has {len(totals)} total rows, expected one")
-        try:
-            watts = float(totals[0][3])
-        except ValueError:
-            raise FlowError(f"total power at {corner} is not a number: {totals[0][3]!r}") from None
-        if not math.isfinite(watts) or watts <= 0:
-            raise FlowError(f"total power at {corner} is {totals[0][3]}")
+        total = number(totals[0][3], f"total power at {corner}")
+        leakage = number(totals[0][2], f"leakage power at {corner}")
+        if total <= 0 or leakage <= 0:
+            raise FlowError(f"the power report at {corner} gives no power: {totals[0]}")
         if corner in power:
             raise FlowError(f"power at {corner} is reported twice")
-        power[corner] = watts
+        power[corner] = (total, leakage)
     for corner in corners:
         if corner not in power:
             raise FlowError(f"no power for the {corner} corner")
-    return {f"power_{corner}_uw": power[corner] * 1e6 for corner in corners}
+    return power
+
+
+def parse_supply(text, corners=CORNERS):
+    """{corner: (volts, celsius, Liberty file)} of the corners behind the power report."""
+    periods = SUPPLY_CLOCK.findall(text)
+    if len(periods) != 1:
+        raise FlowError(f"the supply report gives {len(periods)} clock periods, expected one")
+    period = number(periods[0], "the clock period")
+    if abs(period - CLOCK_PERIOD_NS) > 1e-6:
+        raise FlowError(f"the power report's clock period is {period} ns, not {CLOCK_PERIOD_NS} ns")
+    supply = {}
+    for corner, volts, celsius, liberty in SUPPLY_CORNER.findall(text):
+        volts = number(volts, f"the supply at {corner}")
+        celsius = number(celsius, f"the temperature at {corner}")
+        if volts <= 0:
+            raise FlowError(f"the supply at {corner} is {volts} V")
+        if corner in supply:
+            raise FlowError(f"the supply at {corner} is reported twice")
+        supply[corner] = (volts, celsius, liberty)
+    for corner in corners:
+        if corner not in supply:
+            raise FlowError(f"no supply for the {corner} corner")
+    return supply
+
+
+def supply_currents(power, supply, corners=CORNERS):
+    """Current at each corner's Liberty supply in uA, with CLK at 1 MHz and with CLK stopped."""
+    figures = {}
+    for corner in corners:
+        total, leakage = power[corner]
+        volts = supply[corner][0]
+        figures[f"supply_current_1mhz_{corner}_ua"] = total / volts * 1e6
+        figures[f"leakage_current_{corner}_ua"] = leakage / volts * 1e6
+    return figures
 
 
 def read(path):
@@ -105,8 +153,10 @@ def read(path):
 def collect_figures(work):
     figures = parse_route_log(read(work / "logs" / RUN_FOLDER / "5_2_route.log"))
     figures.update(parse_corner_slack(read(work / "reports" / RUN_FOLDER / "6_corner_slack.rpt")))
-    figures.update(parse_power(read(work / "reports" / RUN_FOLDER / "6_finish.rpt")))
-    return figures
+    power = parse_power(read(work / "reports" / RUN_FOLDER / "6_finish.rpt"))
+    supply = parse_supply(read(work / "reports" / RUN_FOLDER / "6_corner_supply.rpt"))
+    figures.update(supply_currents(power, supply))
+    return figures, supply
 
 
 def run_flow(work):
@@ -153,7 +203,7 @@ def main(argv=None):
     try:
         if not args.report_only:
             run_flow(work)
-        figures = collect_figures(work)
+        figures, supply = collect_figures(work)
     except FlowError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -162,8 +212,14 @@ def main(argv=None):
     print(f"antenna_violations = {figures['antenna_violations']}")
     print(f"setup_slack_ns = {figures['setup_slack_ns']:.4f}")
     print(f"hold_slack_ns = {figures['hold_slack_ns']:.4f}")
+
+    # The power report's total is with CLK at 1 MHz and the flow's default
+    # switching activity, and its leakage is what is left with CLK stopped.
     for corner in CORNERS:
-        print(f"power_{corner}_uw = {figures[f'power_{corner}_uw']:.4f}")
+        volts, celsius, liberty = supply[corner]
+        print(f"{corner} corner: {volts:.2f} V, {celsius:g} C ({liberty})")
+        print(f"supply_current_1mhz_{corner}_ua = {figures[f'supply_current_1mhz_{corner}_ua']:.4g}")
+        print(f"leakage_current_{corner}_ua = {figures[f'leakage_current_{corner}_ua']:.4g}")
     return 0
 
 

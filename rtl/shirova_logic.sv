@@ -5,10 +5,10 @@
 // LSBs pass straight to the binary groups of 1, 2, 4 and 8 units, and a ZERO
 // line marks code 0. All lines leave from flip-flops loaded on the rising
 // edge of clk, so decoder glitches never reach the switches. rst_n low clears
-// the register to code 0 at once. en low does the same and raises the sleep
-// line, which powers the analog cells down; en high drops sleep at the next
-// rising edge with the lines still at code 0, so the analog cells wake through
-// the code-0 keep-alive state and the edge after that loads a code.
+// the lines to code 0 at once and leaves sleep alone. en low clears them too
+// and raises sleep, which powers the analog cells down. en high drops sleep at
+// the next rising edge with the lines still at code 0, so the analog cells wake
+// through the code-0 keep-alive state, and the edge after that loads a code.
 module shirova_logic (
     input  logic        clk,
     input  logic        rst_n,
@@ -33,6 +33,10 @@ module shirova_logic (
 
     assign clear_n = rst_n & en;
 
+    // en is READY from the analog cells and rises with no relation to clk. A
+    // rise too close to an edge can only put the wake-up off by one period,
+    // because on the edge where sleep falls the segments take code 0 whether
+    // or not their clear has been released.
     always @(posedge clk or negedge en) begin
         if (!en)
             sleep <= 1'b1;

@@ -60,16 +60,19 @@ def test_bad_slack_report_fails(case):
         run.parse_corner_slack(text(case))
 
 
-# power
+# power and supply current
 
-def test_power_of_each_corner_in_microwatts():
-    assert run.parse_power(text("flow_power_clean.rpt")) == {
-        "power_slow_uw": pytest.approx(1.67), "power_fast_uw": pytest.approx(2.50)}
+def test_power_of_each_corner_in_watts():
+    power = run.parse_power(text("flow_power_clean.rpt"))
+    assert power.keys() == {"slow", "fast"}
+    assert power["slow"] == pytest.approx((1.67e-6, 1.06e-10))
+    assert power["fast"] == pytest.approx((2.50e-6, 1.07e-9))
 
 
 @pytest.mark.parametrize("case", [
     "flow_power_missing_fast.rpt",
     "flow_power_garbled.rpt",
+    "flow_power_garbled_leakage.rpt",
     "flow_power_none.rpt",
     "flow_power_twice.rpt",
 ])
@@ -78,9 +81,40 @@ def test_bad_power_report_fails(case):
         run.parse_power(text(case))
 
 
+def test_supply_of_each_corner():
+    assert run.parse_supply(text("flow_supply_clean.rpt")) == {
+        "slow": (1.6, -40.0, "sky130_fd_sc_hd__ss_n40C_1v60.lib"),
+        "fast": (1.95, -40.0, "sky130_fd_sc_hd__ff_n40C_1v95.lib"),
+    }
+
+
+@pytest.mark.parametrize("case", [
+    "flow_supply_missing_fast.rpt",
+    "flow_supply_garbled.rpt",
+    "flow_supply_other_clock.rpt",
+    "flow_supply_no_clock.rpt",
+    "flow_supply_twice.rpt",
+])
+def test_bad_supply_report_fails(case):
+    with pytest.raises(run.FlowError):
+        run.parse_supply(text(case))
+
+
+def test_currents_at_each_corner_supply():
+    power = run.parse_power(text("flow_power_clean.rpt"))
+    supply = run.parse_supply(text("flow_supply_clean.rpt"))
+    assert run.supply_currents(power, supply) == {
+        "supply_current_1mhz_slow_ua": pytest.approx(1.67 / 1.6, rel=1e-9),
+        "leakage_current_slow_ua": pytest.approx(1.06e-4 / 1.6, rel=1e-9),
+        "supply_current_1mhz_fast_ua": pytest.approx(2.50 / 1.95, rel=1e-9),
+        "leakage_current_fast_ua": pytest.approx(1.07e-3 / 1.95, rel=1e-9),
+    }
+
+
 # command line on a finished run
 
-def fake_run(work, route_case, slack_case, power_case="flow_power_clean.rpt"):
+def fake_run(work, route_case, slack_case, power_case="flow_power_clean.rpt",
+             supply_case="flow_supply_clean.rpt"):
     logs = work / "logs" / run.RUN_FOLDER
     reports = work / "reports" / run.RUN_FOLDER
     logs.mkdir(parents=True)
@@ -88,6 +122,7 @@ def fake_run(work, route_case, slack_case, power_case="flow_power_clean.rpt"):
     shutil.copy(CASES / route_case, logs / "5_2_route.log")
     shutil.copy(CASES / slack_case, reports / "6_corner_slack.rpt")
     shutil.copy(CASES / power_case, reports / "6_finish.rpt")
+    shutil.copy(CASES / supply_case, reports / "6_corner_supply.rpt")
 
 
 def report(work):
@@ -95,7 +130,7 @@ def report(work):
     return subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
 
 
-def test_report_prints_the_six_figures(tmp_path):
+def test_report_prints_the_figures(tmp_path):
     fake_run(tmp_path, "flow_route_dirty.log", "flow_slack_negative.rpt")
     result = report(tmp_path)
     assert result.returncode == 0, result.stderr
@@ -104,8 +139,12 @@ def test_report_prints_the_six_figures(tmp_path):
         "antenna_violations = 2",
         "setup_slack_ns = -1.2500",
         "hold_slack_ns = -0.0310",
-        "power_slow_uw = 1.6700",
-        "power_fast_uw = 2.5000",
+        "slow corner: 1.60 V, -40 C (sky130_fd_sc_hd__ss_n40C_1v60.lib)",
+        "supply_current_1mhz_slow_ua = 1.044",
+        "leakage_current_slow_ua = 6.625e-05",
+        "fast corner: 1.95 V, -40 C (sky130_fd_sc_hd__ff_n40C_1v95.lib)",
+        "supply_current_1mhz_fast_ua = 1.282",
+        "leakage_current_fast_ua = 0.0005487",
     ]
 
 
@@ -124,6 +163,21 @@ def test_report_with_a_bad_slack_file_fails(tmp_path):
 
 def test_report_with_a_bad_power_report_fails(tmp_path):
     fake_run(tmp_path, "flow_route_clean.log", "flow_slack_slow_worse.rpt", "flow_power_missing_fast.rpt")
+    result = report(tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_report_with_a_bad_supply_report_fails(tmp_path):
+    fake_run(tmp_path, "flow_route_clean.log", "flow_slack_slow_worse.rpt", supply_case="flow_supply_other_clock.rpt")
+    result = report(tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_report_without_a_supply_report_fails(tmp_path):
+    fake_run(tmp_path, "flow_route_clean.log", "flow_slack_slow_worse.rpt")
+    (tmp_path / "reports" / run.RUN_FOLDER / "6_corner_supply.rpt").unlink()
     result = report(tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""

@@ -42,11 +42,13 @@ def test_clean_rtl_passes(tmp_path):
 
 # bench on broken copies of the register, each one edit away from the real one
 
-REGISTER = """    always @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
-            lines <= CODE_ZERO;
+REGISTER = """    always @(posedge clk or negedge clear_n) begin
+        if (!clear_n)
+            segments <= CODE_ZERO;
+        else if (sleep)
+            segments <= CODE_ZERO;
         else
-            lines <= decoded;
+            segments <= decoded;
     end
 """
 
@@ -54,16 +56,34 @@ BROKEN = {
     "thermometer_off_by_one": ("code[7:4] > k;", "code[7:4] >= k;"),
     "binary_swapped": ("decoded[18:15] = code[3:0];", "decoded[18:15] = {code[0], code[1], code[2], code[3]};"),
     "zero_inverted": ("decoded[19] = code == 8'd0;", "decoded[19] = code != 8'd0;"),
-    "transparent": (REGISTER, "    always @* lines = rst_n ? decoded : CODE_ZERO;\n"),
-    "sync_reset": ("always @(posedge clk or negedge rst_n)", "always @(posedge clk)"),
-    "falling_edge": ("always @(posedge clk or negedge rst_n)", "always @(negedge clk or negedge rst_n)"),
-    "reset_keeps_zero": ("lines <= CODE_ZERO;", "lines[18:0] <= '0;"),
-    "no_start_reset": ("    initial #0 if (rst_n === 1'b0) lines = CODE_ZERO;\n", ""),
+    "transparent": (REGISTER, "    always @* segments = clear_n & !sleep ? decoded : CODE_ZERO;\n"),
+    "sync_reset": ("always @(posedge clk or negedge clear_n)", "always @(posedge clk)"),
+    "falling_edge": ("always @(posedge clk or negedge clear_n)", "always @(negedge clk or negedge clear_n)"),
+    "reset_keeps_zero": ("if (!clear_n)\n            segments <= CODE_ZERO;",
+                         "if (!clear_n)\n            segments[18:0] <= '0;"),
+    "sleep_inverted": ("assign lines = {sleep, segments};", "assign lines = {~sleep, segments};"),
+    "sleep_line_low": ("assign lines = {sleep, segments};", "assign lines = {1'b0, segments};"),
+    "sync_power_down": ("always @(posedge clk or negedge en)", "always @(posedge clk)"),
+    "sleep_on_falling_edge": ("always @(posedge clk or negedge en)", "always @(negedge clk or negedge en)"),
+    "power_down_keeps_code": ("assign clear_n = rst_n & en;", "assign clear_n = rst_n;"),
+    "wake_loads_at_once": ("        else if (sleep)\n            segments <= CODE_ZERO;\n", ""),
+    "wake_at_once": ("        else\n            sleep <= 1'b0;\n", ""),
+    "reset_sets_sleep": ("always @(posedge clk or negedge en) begin\n        if (!en)",
+                         "always @(posedge clk or negedge en or negedge rst_n) begin\n        if (!en || !rst_n)"),
 }
 
+# Unknown lines at the checks of a start from time 0, when the register's
+# own start-up block loses part of its work.
+START = {
+    "no_start_block": ("    initial #0 begin\n", "    initial if (1'b0) begin\n"),
+    "no_start_power_down": ("if (rst_n === 1'b0 || en === 1'b0) segments", "if (rst_n === 1'b0) segments"),
+    "no_start_sleep": ("        if (en === 1'b0) sleep = 1'b1;\n", ""),
+}
+START_UNKNOWNS = {"no_start_block": 62, "no_start_power_down": 20, "no_start_sleep": 2}
 
-def broken_copy(tmp_path, name):
-    old, new = BROKEN[name]
+
+def broken_copy(tmp_path, name, edits=BROKEN):
+    old, new = edits[name]
     source = (ROOT / "rtl" / "shirova_logic.sv").read_text()
     assert source.count(old) == 1, f"the edit for {name} no longer fits the RTL"
     path = tmp_path / f"{name}.sv"
@@ -71,7 +91,7 @@ def broken_copy(tmp_path, name):
     return path
 
 
-@pytest.mark.parametrize("name", [name for name in BROKEN if name != "no_start_reset"])
+@pytest.mark.parametrize("name", sorted(BROKEN))
 def test_broken_rtl_fails(tmp_path, name):
     result, figures = run(broken_copy(tmp_path, name), tmp_path)
     assert result.returncode == 0, result.stderr
@@ -79,10 +99,11 @@ def test_broken_rtl_fails(tmp_path, name):
     assert figures["checked_codes"] == 256
 
 
-def test_reset_from_time_zero_needs_known_lines(tmp_path):
-    result, figures = run(broken_copy(tmp_path, "no_start_reset"), tmp_path)
+@pytest.mark.parametrize("name", sorted(START))
+def test_start_from_time_zero_needs_known_lines(tmp_path, name):
+    result, figures = run(broken_copy(tmp_path, name, START), tmp_path)
     assert result.returncode == 0, result.stderr
-    assert figures["reset_unknowns"] == 20
+    assert figures["reset_unknowns"] == START_UNKNOWNS[name]
 
 
 @pytest.mark.parametrize("rtl", [CASES / "logic_syntax_error.sv", CASES / "logic_absent.sv"])

@@ -1,3 +1,4 @@
+import re
 import subprocess
 from pathlib import Path
 
@@ -11,24 +12,42 @@ VVP_PATH = "$ROOT/build/logic/shirova_logic.vvp"
 
 # Code on the inputs from 0.1 us into each period, rising clock edges at
 # 0.5 us. Reset is held from time 0 to 1.2 us and again from 6.7 to 8.2 us.
-CODES = [0xFF, 0xFF, 0x00, 0x01, 0x10, 0x80, 0x7F, 0xA5, 0x5A, 0xC3, 0x3C]
+# The stub's READY, the register's en, is low from time 0 to 0.3 us and from
+# 10.7 to 12.2 us, while the top's EN pin stays high.
+CODES = [0xFF, 0xFF, 0x00, 0x01, 0x10, 0x80, 0x7F, 0xA5, 0x5A, 0xC3, 0x3C, 0x96, 0x69, 0x81]
 RESET = [(0, 0), (1.2e-6, 0), (1.2e-6 + EDGE, VDD), (6.7e-6, VDD), (6.7e-6 + EDGE, 0),
          (8.2e-6, 0), (8.2e-6 + EDGE, VDD)]
-HELD = {0.5: (0, 0), 1.5: (0, 0xFF), 2.5: (0xFF, 0x00), 3.5: (0x00, 0x01), 4.5: (0x01, 0x10),
-        5.5: (0x10, 0x80), 6.5: (0x80, 0x7F), 7.5: (0, 0), 8.5: (0, 0x5A), 9.5: (0x5A, 0xC3),
-        10.5: (0xC3, 0x3C)}
-NAMES = [f"L{k}" for k in range(19)] + ["ZERO"]
+READY = [(0, 0), (0.3e-6, 0), (0.3e-6 + EDGE, VDD), (10.7e-6, VDD), (10.7e-6 + EDGE, 0),
+         (12.2e-6, 0), (12.2e-6 + EDGE, VDD)]
+END = 14.3e-6
+
+# edge in us: code and sleep line just before it, then just after it
+HELD = {0.5: (0, 1, 0, 0), 1.5: (0, 0, 0xFF, 0), 2.5: (0xFF, 0, 0x00, 0), 3.5: (0x00, 0, 0x01, 0),
+        4.5: (0x01, 0, 0x10, 0), 5.5: (0x10, 0, 0x80, 0), 6.5: (0x80, 0, 0x7F, 0), 7.5: (0, 0, 0, 0),
+        8.5: (0, 0, 0x5A, 0), 9.5: (0x5A, 0, 0xC3, 0), 10.5: (0xC3, 0, 0x3C, 0), 11.5: (0, 1, 0, 1),
+        12.5: (0, 1, 0, 0), 13.5: (0, 0, 0x81, 0)}
+NAMES = [f"L{k}" for k in range(19)] + ["ZERO", "SLEEP"]
+PORTS = ["VDD", "VSS", "IREF", "IOUT", "EN", "READY"] + [f"L{k}" for k in range(19)] + [
+    "ZERO", "SLEEP", "VCAS", "VCASG"]
 
 
 def stub_analog():
-    lines = [".subckt shirova_analog VDD VSS IREF IOUT " + " ".join(NAMES) + " VCAS VCASG"]
+    lines = [".subckt shirova_analog " + " ".join(PORTS)]
     lines += [f"R{name} {name} VSS 100k" for name in NAMES]
+    lines += [f"Vready ready_source VSS {pwl(READY)}", "Rready ready_source READY 100", "Ren EN VSS 100k"]
     lines += ["Rout IOUT VSS 10k", "Rref IREF VSS 10k", "Rloop VCAS VCASG 1", ".ends shirova_analog"]
     return "\n".join(lines)
 
 
-def expected(code):
-    return [int(code >> 4 > k) for k in range(15)] + [(code >> b) & 1 for b in range(4)] + [int(code == 0)]
+def subcircuit_ports(text, name):
+    joined = re.sub(r"\n\+", " ", text)
+    found = re.findall(rf"^\.subckt {name} (.*)$", joined, re.MULTILINE | re.IGNORECASE)
+    assert len(found) == 1, f"expected one .subckt {name}, found {len(found)}"
+    return found[0].split()
+
+
+def expected(code, sleep=0):
+    return [int(code >> 4 > k) for k in range(15)] + [(code >> b) & 1 for b in range(4)] + [int(code == 0), sleep]
 
 
 def pwl(points):
@@ -63,14 +82,16 @@ def waves(tmp_path_factory):
         "Rclk clk_source clk 100",
         f"Vreset reset_source 0 {pwl(RESET)}",
         "Rreset reset_source rst_n 100",
+        f"Ven en_source 0 {VDD}",
+        "Ren en_source en 100",
     ]
     for bit in range(8):
         deck += [f"Vcode{bit} code{bit}_source 0 {code_bit(bit)}", f"Rcode{bit} code{bit}_source code{bit} 100"]
     deck += [
-        "Xdut vdd 0 iref iout clk rst_n " + " ".join(f"code{bit}" for bit in range(8)) + " shirova",
+        "Xdut vdd 0 iref iout clk rst_n en " + " ".join(f"code{bit}" for bit in range(8)) + " shirova",
         ".control",
-        "tran 0.05n 11.3u 0 0.2n",
-        "wrdata waves.txt v(clk) v(rst_n) " + " ".join(f"v(xdut.{name.lower()})" for name in NAMES),
+        f"tran 0.05n {END:g} 0 0.2n",
+        "wrdata waves.txt v(clk) v(rst_n) v(xdut.ready) " + " ".join(f"v(xdut.{name.lower()})" for name in NAMES),
         ".endc",
         ".end",
     ]
@@ -80,9 +101,9 @@ def waves(tmp_path_factory):
     assert result.returncode == 0, result.stdout + result.stderr
 
     rows = [[float(x) for x in line.split()] for line in (work / "waves.txt").read_text().splitlines() if line.strip()]
-    assert rows and rows[-1][0] > 11e-6
+    assert rows and rows[-1][0] > END - 0.1e-6
     time = [row[0] for row in rows]
-    signals = {name: [row[2 * i + 1] for row in rows] for i, name in enumerate(["clk", "rst_n"] + NAMES)}
+    signals = {name: [row[2 * i + 1] for row in rows] for i, name in enumerate(["clk", "rst_n", "ready"] + NAMES)}
     return time, signals
 
 
@@ -103,15 +124,21 @@ def crossing(waves, name, level, after, rising):
     raise AssertionError(f"{name} never crosses {level} V after {after} s")
 
 
+def test_stub_has_the_ports_of_the_analog_cells():
+    real = (ROOT / "spice" / "shirova_analog.spice").read_text()
+    assert subcircuit_ports(real, "shirova_analog") == PORTS
+    assert subcircuit_ports(stub_analog(), "shirova_analog") == PORTS
+
+
 @pytest.mark.parametrize("edge", sorted(HELD))
 def test_lines_follow_one_edge_after_sampling(waves, edge):
-    before, after = HELD[edge]
-    assert sample(waves, edge * 1e-6 - 5e-9) == expected(before)
-    assert sample(waves, edge * 1e-6 + 20e-9) == expected(after)
+    code_before, sleep_before, code_after, sleep_after = HELD[edge]
+    assert sample(waves, edge * 1e-6 - 5e-9) == expected(code_before, sleep_before)
+    assert sample(waves, edge * 1e-6 + 20e-9) == expected(code_after, sleep_after)
 
 
-def test_reset_from_time_zero_gives_code_zero(waves):
-    assert sample(waves, 10e-9) == expected(0)
+def test_start_in_reset_and_power_down_gives_code_zero_asleep(waves):
+    assert sample(waves, 10e-9) == expected(0, 1)
 
 
 def test_reset_between_edges_clears_at_once(waves):
@@ -119,13 +146,38 @@ def test_reset_between_edges_clears_at_once(waves):
     assert sample(waves, 6.7e-6 + 20e-9) == expected(0)
 
 
-@pytest.mark.parametrize("name, edge, rising", [("L0", 1.5e-6, True), ("L0", 2.5e-6, False),
-                                                ("ZERO", 2.5e-6, True), ("ZERO", 1.5e-6, False)])
-def test_lines_have_real_edges(waves, name, edge, rising):
+def test_ready_falling_between_edges_clears_at_once(waves):
+    assert sample(waves, 10.7e-6 - 5e-9) == expected(0x3C)
+    assert sample(waves, 10.7e-6 + 20e-9) == expected(0, 1)
+
+
+def test_ready_rising_waits_for_the_edge(waves):
+    assert sample(waves, 12.2e-6 + 20e-9) == expected(0, 1)
+    assert sample(waves, 12.5e-6 - 5e-9) == expected(0, 1)
+
+
+def edge_times(waves, name, after, rising):
     low, high = 0.1 * VDD, 0.9 * VDD
+    start = crossing(waves, name, low if rising else high, after, rising)
+    middle = crossing(waves, name, VDD / 2, after, rising)
+    end = crossing(waves, name, high if rising else low, after, rising)
+    return start, middle, end
+
+
+@pytest.mark.parametrize("name, edge, rising", [("L0", 1.5e-6, True), ("L0", 2.5e-6, False),
+                                                ("ZERO", 2.5e-6, True), ("ZERO", 1.5e-6, False),
+                                                ("SLEEP", 12.5e-6, False), ("SLEEP", 0.5e-6, False)])
+def test_lines_have_real_edges(waves, name, edge, rising):
     clock = crossing(waves, "clk", VDD / 2, edge - 10e-9, True)
-    start = crossing(waves, name, low if rising else high, edge - 10e-9, rising)
-    middle = crossing(waves, name, VDD / 2, edge - 10e-9, rising)
-    end = crossing(waves, name, high if rising else low, edge - 10e-9, rising)
+    start, middle, end = edge_times(waves, name, edge - 10e-9, rising)
     assert 0.6e-9 < end - start < 1.0e-9
     assert 0.5e-9 < middle - clock < 3e-9
+
+
+# The register's en comes from READY through an input bridge, with no clock.
+@pytest.mark.parametrize("name, rising", [("SLEEP", True), ("ZERO", True), ("L0", False)])
+def test_ready_falling_moves_the_lines_without_a_clock(waves, name, rising):
+    ready = crossing(waves, "ready", VDD / 2, 10.7e-6 - 10e-9, False)
+    start, middle, end = edge_times(waves, name, 10.7e-6 - 10e-9, rising)
+    assert 0.6e-9 < end - start < 1.0e-9
+    assert 0.5e-9 < middle - ready < 3e-9
