@@ -3,7 +3,7 @@
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := shirova_core shirova_park shirova_array shirova_driver shirova_dump shirova_unit
+CELLS := shirova_core shirova_power shirova_park shirova_array shirova_driver shirova_dump shirova_unit
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlist logic layout picture logic-test flow test dac-tt signoff records plots plots-linearity clean
