@@ -7,8 +7,9 @@
 // edge of clk, so decoder glitches never reach the switches. rst_n low clears
 // the lines to code 0 at once and leaves sleep alone. en low clears them too
 // and raises sleep, which powers the analog cells down. en high drops sleep at
-// the next rising edge with the lines still at code 0, so the analog cells wake
-// through the code-0 keep-alive state, and the edge after that loads a code.
+// the next rising edge. After either, the lines hold code 0 (the keep-alive
+// state) until the eighth edge with sleep low, which gives the reference time
+// to settle before a code reaches the pin.
 module shirova_logic (
     input  logic        clk,
     input  logic        rst_n,
@@ -18,11 +19,13 @@ module shirova_logic (
 );
 
     localparam logic [19:0] CODE_ZERO = 20'h80000;
+    localparam logic [2:0]  SETTLED = 3'd7;
 
     logic [19:0] decoded;
     logic [19:0] segments;
     logic        sleep;
     logic        clear_n;
+    logic [2:0]  wake_count;
 
     // thermometer, binary and zero lines
     for (genvar k = 0; k < 15; k++) begin : thermometer
@@ -44,10 +47,21 @@ module shirova_logic (
             sleep <= 1'b0;
     end
 
+    // The gate line VGU starts from VSS after power-down and overshoots by up
+    // to about 25 mV while the reference's cascode bias comes up, which would
+    // put nearly twice full scale on the pin; the count keeps code 0 until
+    // that has passed (about 5 us at ss_cold).
+    always @(posedge clk or negedge clear_n) begin
+        if (!clear_n)
+            wake_count <= 3'd0;
+        else if (!sleep && wake_count != SETTLED)
+            wake_count <= wake_count + 3'd1;
+    end
+
     always @(posedge clk or negedge clear_n) begin
         if (!clear_n)
             segments <= CODE_ZERO;
-        else if (sleep)
+        else if (sleep || wake_count != SETTLED)
             segments <= CODE_ZERO;
         else
             segments <= decoded;
@@ -60,7 +74,10 @@ module shirova_logic (
     // its inputs before the register's processes first wait, so such a level
     // brings no negedge and the lines would stay unknown until the first clock.
     initial #0 begin
-        if (rst_n === 1'b0 || en === 1'b0) segments = CODE_ZERO;
+        if (rst_n === 1'b0 || en === 1'b0) begin
+            segments = CODE_ZERO;
+            wake_count = 3'd0;
+        end
         if (en === 1'b0) sleep = 1'b1;
     end
 `endif
