@@ -4,6 +4,7 @@
 module shirova_logic_tb;
 
     localparam int PERIOD = 1000;
+    localparam int WAKE_EDGES = 8;
     localparam int RANDOM_RUNS = 3;
     localparam int RANDOM_LENGTH = 100;
     localparam int MIXED_LENGTH = 300;
@@ -97,6 +98,14 @@ module shirova_logic_tb;
             report(where, copy, shown(8'd0, asleep));
     endtask
 
+    task automatic check_code_lines(input string where, input int copy);
+        logic [20:0] seen;
+        seen = lines[copy];
+        reset_unknowns += unknowns(seen, 20);
+        if (seen[19:0] !== expected(8'd0))
+            report(where, copy, shown(8'd0, seen[20]));
+    endtask
+
     // Called at a falling edge, which is where the code changes. The old code
     // must still be held just before the rising edge, the new one just after.
     task automatic apply(input logic [7:0] value);
@@ -110,7 +119,39 @@ module shirova_logic_tb;
         @(negedge clk);
     endtask
 
-    task automatic reset_between_edges(input logic [7:0] next_value);
+    // Edges of the wake count, numbered from the first edge with sleep low
+    // after a clear. The code changes every period and must not reach the lines.
+    task automatic count_edges(input int first, input int last);
+        for (int n = first; n <= last; n++) begin
+            code = 8'($random(seed)) | 8'h01;
+            #(PERIOD / 2 - 1);
+            check_clear("before an edge of the count", 1'b0);
+            @(posedge clk);
+            #1;
+            check_clear("edge of the count", 1'b0);
+            @(negedge clk);
+        end
+    endtask
+
+    // the eighth edge with sleep low loads the code waiting at it
+    task automatic load(input logic [7:0] value);
+        code = value;
+        #(PERIOD / 2 - 1);
+        check_clear("before the loading edge", 1'b0);
+        @(posedge clk);
+        #1;
+        check("first code after the count", value);
+        held = value;
+        @(negedge clk);
+    endtask
+
+    task automatic settle(input logic [7:0] value);
+        count_edges(1, WAKE_EDGES - 1);
+        load(value);
+    endtask
+
+    // rst_n low across one edge, released at the falling edge after it
+    task automatic reset_release;
         code = 8'($random(seed)) | 8'h01;
         #(PERIOD / 4);
         rst_n = '0;
@@ -122,7 +163,11 @@ module shirova_logic_tb;
         @(negedge clk);
         rst_n = '1;
         held = 8'd0;
-        apply(next_value);
+    endtask
+
+    task automatic reset_between_edges(input logic [7:0] next_value);
+        reset_release();
+        settle(next_value);
     endtask
 
     // en falls between edges and stays low while the code keeps changing
@@ -144,9 +189,9 @@ module shirova_logic_tb;
     endtask
 
     // en rises between edges with a code waiting. The next edge drops sleep
-    // with the lines at code 0, and the one after loads the code.
-    task automatic wake_up(input logic [7:0] value);
-        code = value;
+    // with the lines at code 0, and the count starts on the edge after it.
+    task automatic wake;
+        code = 8'($random(seed)) | 8'h01;
         #(PERIOD / 4);
         en = '1;
         #1;
@@ -157,13 +202,12 @@ module shirova_logic_tb;
         #1;
         check_clear("waking edge", 1'b0);
         @(negedge clk);
-        #(PERIOD / 2 - 1);
-        check_clear("before the loading edge", 1'b0);
-        @(posedge clk);
-        #1;
-        check("loading edge", value);
-        held = value;
-        @(negedge clk);
+        held = 8'd0;
+    endtask
+
+    task automatic wake_up(input logic [7:0] value);
+        wake();
+        settle(value);
     endtask
 
     task automatic en_pulse_while_asleep;
@@ -196,7 +240,48 @@ module shirova_logic_tb;
         check_clear("edge after the dip", 1'b0);
         @(negedge clk);
         held = 8'd0;
-        apply(value);
+        settle(value);
+    endtask
+
+    // A short rst_n pulse between edges restarts the count, so the edge after
+    // it is the first of a new count.
+    task automatic reset_pulse_during_count(input logic [7:0] value, input int counted);
+        count_edges(1, counted);
+        code = 8'($random(seed)) | 8'h01;
+        #(PERIOD / 4);
+        rst_n = '0;
+        #1;
+        check_clear("reset pulsed in the count", 1'b0);
+        #(PERIOD / 8);
+        rst_n = '1;
+        #1;
+        check_clear("reset released in the count", 1'b0);
+        @(posedge clk);
+        #1;
+        check_clear("edge after the reset pulse", 1'b0);
+        @(negedge clk);
+        count_edges(2, WAKE_EDGES - 1);
+        load(value);
+    endtask
+
+    // A short low pulse on en in the count restarts the whole wake-up
+    task automatic en_dip_during_count(input logic [7:0] value, input int counted);
+        count_edges(1, counted);
+        code = 8'($random(seed)) | 8'h01;
+        #(PERIOD / 4);
+        en = '0;
+        #1;
+        check_clear("en dipped in the count", 1'b1);
+        #(PERIOD / 8);
+        en = '1;
+        #1;
+        check_clear("en back in the count", 1'b1);
+        @(posedge clk);
+        #1;
+        check_clear("waking edge after the dip", 1'b0);
+        @(negedge clk);
+        held = 8'd0;
+        settle(value);
     endtask
 
     // rst_n pulses low and high while en is low, then wakes as usual
@@ -239,7 +324,7 @@ module shirova_logic_tb;
         @(negedge clk);
         rst_n = '1;
         held = 8'd0;
-        apply(value);
+        settle(value);
     endtask
 
     // en falls while rst_n is low, and rst_n is released during power-down
@@ -268,8 +353,10 @@ module shirova_logic_tb;
     endtask
 
     // Random en and rst_n changes between edges, against a cycle model of
-    // the register: the sleep line and the code that the lines show.
+    // the register: the sleep line, the edges with sleep low since the last
+    // clear (the code loads from the eighth on), and the code that the lines show.
     logic model_sleep;
+    int model_edges;
     logic [7:0] model_code;
 
     task automatic check_model(input string where);
@@ -279,30 +366,45 @@ module shirova_logic_tb;
                 report(where, copy, shown(model_code, model_sleep));
     endtask
 
-    task automatic mixed_run(input int length);
+    task automatic model_edge;
         logic asleep_before;
+        asleep_before = model_sleep;
+        if (en[0])
+            model_sleep = 1'b0;
+        if (!en[0] || !rst_n[0]) begin
+            model_edges = 0;
+            model_code = 8'd0;
+        end else begin
+            if (!asleep_before && model_edges < WAKE_EDGES)
+                model_edges++;
+            model_code = model_edges == WAKE_EDGES ? code : 8'd0;
+        end
+    endtask
+
+    task automatic mixed_run(input int length);
         model_sleep = 1'b0;
+        model_edges = WAKE_EDGES;
         model_code = held;
         for (int n = 0; n < length; n++) begin
             code = 8'($random(seed));
             #(1 + draw(PERIOD / 2 - 4));
-            if (draw(6) == 0)
+            if (draw(en[0] ? 16 : 3) == 0)
                 en = ~en;
-            if (draw(6) == 0)
+            if (draw(rst_n[0] ? 16 : 3) == 0)
                 rst_n = ~rst_n;
             if (!en[0]) begin
                 model_sleep = 1'b1;
+                model_edges = 0;
                 model_code = 8'd0;
             end
-            if (!rst_n[0])
+            if (!rst_n[0]) begin
+                model_edges = 0;
                 model_code = 8'd0;
+            end
             #1;
             check_model("mixed, after en or rst_n");
             @(posedge clk);
-            asleep_before = model_sleep;
-            if (en[0])
-                model_sleep = 1'b0;
-            model_code = (!en[0] || !rst_n[0] || asleep_before) ? 8'd0 : code;
+            model_edge();
             #1;
             check_model("mixed, after the edge");
             @(negedge clk);
@@ -311,13 +413,16 @@ module shirova_logic_tb;
         // back to a running register
         en = '1;
         rst_n = '1;
-        @(posedge clk);
-        asleep_before = model_sleep;
-        model_sleep = 1'b0;
-        model_code = asleep_before ? 8'd0 : code;
-        #1;
-        check_model("mixed, running again");
-        @(negedge clk);
+        while (model_sleep || model_edges < WAKE_EDGES) begin
+            code = 8'($random(seed));
+            #(PERIOD / 2 - 1);
+            check_model("mixed, before an edge of the last count");
+            @(posedge clk);
+            model_edge();
+            #1;
+            check_model("mixed, running again");
+            @(negedge clk);
+        end
         held = model_code;
         apply(8'($random(seed)));
     endtask
@@ -328,31 +433,29 @@ module shirova_logic_tb;
     initial begin
         // Start. With en high from time 0 nothing sets copy 1's sleep line
         // before the first edge, as in silicon, so only its code lines are
-        // judged there.
+        // judged until then. Its reset is released after that edge, because
+        // a release before it would leave the loading edge to sleep's
+        // power-up state.
         #1;
         check_copy("start in reset and power-down", 0, 1'b1);
-        reset_unknowns += unknowns(lines[1], 20);
-        if (lines[1][19:0] !== expected(8'd0))
-            report("start in reset", 1, shown(8'd0, lines[1][20]));
+        check_code_lines("start in reset", 1);
         check_copy("start in power-down", 2, 1'b1);
-        @(posedge clk);
-        #1;
-        check_copy("clock in reset and power-down", 0, 1'b1);
-        check_copy("clock in reset", 1, 1'b0);
-        check_copy("clock in power-down", 2, 1'b1);
 
-        // en rises for copies 0 and 2, with 8'hA5 waiting for copy 2
-        @(negedge clk);
+        // en rises before the first edge, so copy 2 counts from the clear of
+        // the register's start-up block alone
+        #(PERIOD / 4 - 1);
         en = '1;
-        #(PERIOD / 2 - 1);
-        check_copy("before the waking edge", 0, 1'b1);
-        check_copy("before the waking edge", 1, 1'b0);
-        check_copy("before the waking edge", 2, 1'b1);
+        #1;
+        check_copy("en risen in reset before the first edge", 0, 1'b1);
+        check_code_lines("en high in reset before the first edge", 1);
+        check_copy("en risen before the first edge", 2, 1'b1);
         @(posedge clk);
         #1;
-        check_clear("waking edge", 1'b0);
+        check_clear("first edge", 1'b0);
         @(negedge clk);
         rst_n = '1;
+        held = 8'd0;
+        settle(8'hA5);
 
         // every code up and down
         for (int value = 0; value < 256; value++)
@@ -379,11 +482,23 @@ module shirova_logic_tb;
         power_down_in_reset();
         wake_up(8'd90);
 
+        // the count disturbed at its start and just before it ends
+        power_down(1);
+        wake();
+        reset_pulse_during_count(8'd200, WAKE_EDGES - 1);
+        reset_release();
+        reset_pulse_during_count(8'd17, 1);
+        power_down(3);
+        wake();
+        en_dip_during_count(8'd240, WAKE_EDGES - 1);
+        reset_release();
+        en_dip_during_count(8'd66, 2);
+
         // random runs, each ended by a reset and a power-down between edges
         for (int run = 0; run < RANDOM_RUNS; run++) begin
             for (int n = 0; n < RANDOM_LENGTH; n++)
                 apply(8'($random(seed)));
-            reset_between_edges(8'($random(seed)));
+            reset_between_edges(8'($random(seed)) | 8'h01);
             power_down(1 + draw(9));
             wake_up(8'($random(seed)) | 8'h01);
         end

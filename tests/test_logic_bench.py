@@ -45,20 +45,22 @@ def test_clean_rtl_passes(tmp_path):
 REGISTER = """    always @(posedge clk or negedge clear_n) begin
         if (!clear_n)
             segments <= CODE_ZERO;
-        else if (sleep)
+        else if (sleep || wake_count != SETTLED)
             segments <= CODE_ZERO;
         else
             segments <= decoded;
     end
 """
+SEGMENTS_CLOCK = "always @(posedge clk or negedge clear_n) begin\n        if (!clear_n)\n            segments"
+COUNT_CLOCK = "always @(posedge clk or negedge clear_n) begin\n        if (!clear_n)\n            wake_count"
 
 BROKEN = {
     "thermometer_off_by_one": ("code[7:4] > k;", "code[7:4] >= k;"),
     "binary_swapped": ("decoded[18:15] = code[3:0];", "decoded[18:15] = {code[0], code[1], code[2], code[3]};"),
     "zero_inverted": ("decoded[19] = code == 8'd0;", "decoded[19] = code != 8'd0;"),
-    "transparent": (REGISTER, "    always @* segments = clear_n & !sleep ? decoded : CODE_ZERO;\n"),
-    "sync_reset": ("always @(posedge clk or negedge clear_n)", "always @(posedge clk)"),
-    "falling_edge": ("always @(posedge clk or negedge clear_n)", "always @(negedge clk or negedge clear_n)"),
+    "transparent": (REGISTER, "    always @* segments = clear_n & !sleep & wake_count == SETTLED ? decoded : CODE_ZERO;\n"),
+    "sync_reset": (SEGMENTS_CLOCK, SEGMENTS_CLOCK.replace(" or negedge clear_n", "")),
+    "falling_edge": (SEGMENTS_CLOCK, SEGMENTS_CLOCK.replace("posedge clk", "negedge clk")),
     "reset_keeps_zero": ("if (!clear_n)\n            segments <= CODE_ZERO;",
                          "if (!clear_n)\n            segments[18:0] <= '0;"),
     "sleep_inverted": ("assign lines = {sleep, segments};", "assign lines = {~sleep, segments};"),
@@ -66,20 +68,27 @@ BROKEN = {
     "sync_power_down": ("always @(posedge clk or negedge en)", "always @(posedge clk)"),
     "sleep_on_falling_edge": ("always @(posedge clk or negedge en)", "always @(negedge clk or negedge en)"),
     "power_down_keeps_code": ("assign clear_n = rst_n & en;", "assign clear_n = rst_n;"),
-    "wake_loads_at_once": ("        else if (sleep)\n            segments <= CODE_ZERO;\n", ""),
+    "wake_loads_at_once": ("        else if (sleep || wake_count != SETTLED)\n            segments <= CODE_ZERO;\n", ""),
+    "loads_one_edge_early": ("SETTLED = 3'd7;", "SETTLED = 3'd6;"),
+    "count_kept_through_reset": (COUNT_CLOCK, COUNT_CLOCK.replace("clear_n", "en")),
+    "count_sync_clear": (COUNT_CLOCK, COUNT_CLOCK.replace(" or negedge clear_n", "")),
+    "count_while_asleep": ("else if (!sleep && wake_count != SETTLED)", "else if (wake_count != SETTLED)"),
     "wake_at_once": ("        else\n            sleep <= 1'b0;\n", ""),
     "reset_sets_sleep": ("always @(posedge clk or negedge en) begin\n        if (!en)",
                          "always @(posedge clk or negedge en or negedge rst_n) begin\n        if (!en || !rst_n)"),
 }
 
-# Unknown lines at the checks of a start from time 0, when the register's
-# own start-up block loses part of its work.
+# A start from time 0 when the register's own start-up block loses part of
+# its work. Unknown lines show at the checks before the first edge. An unknown
+# count shows no unknown line, because Icarus takes an unknown condition as
+# false and loads the code early, so it must show as a mismatch.
 START = {
     "no_start_block": ("    initial #0 begin\n", "    initial if (1'b0) begin\n"),
-    "no_start_power_down": ("if (rst_n === 1'b0 || en === 1'b0) segments", "if (rst_n === 1'b0) segments"),
+    "no_start_power_down": ("if (rst_n === 1'b0 || en === 1'b0) begin", "if (rst_n === 1'b0) begin"),
     "no_start_sleep": ("        if (en === 1'b0) sleep = 1'b1;\n", ""),
+    "no_start_count": ("            wake_count = 3'd0;\n", ""),
 }
-START_UNKNOWNS = {"no_start_block": 62, "no_start_power_down": 20, "no_start_sleep": 2}
+START_UNKNOWNS = {"no_start_block": 124, "no_start_power_down": 40, "no_start_sleep": 4, "no_start_count": 0}
 
 
 def broken_copy(tmp_path, name, edits=BROKEN):
@@ -104,6 +113,7 @@ def test_start_from_time_zero_needs_known_lines(tmp_path, name):
     result, figures = run(broken_copy(tmp_path, name, START), tmp_path)
     assert result.returncode == 0, result.stderr
     assert figures["reset_unknowns"] == START_UNKNOWNS[name]
+    assert figures["failures"] > 0
 
 
 @pytest.mark.parametrize("rtl", [CASES / "logic_syntax_error.sv", CASES / "logic_absent.sv"])
