@@ -12,6 +12,10 @@ from measure import MeasureError, read_wrdata, run_post, settling_time  # noqa: 
 LSB = 1e-6
 SUPPLY_READY = 1.7
 FINAL_WINDOW = 2e-6
+# The peak is taken on the pin current averaged over 100 ns, about three time constants of the
+# bench load. The nanosecond spike of the pin's charge filling the cascode's drain, which every
+# exit from code 0 makes, is printed on its own.
+AVERAGE_WINDOW = 100e-9
 
 
 def powerup_time(time, current, supply):
@@ -31,14 +35,29 @@ def peak(time, current):
     return current[index], time[index]
 
 
+def averaged(time, current, window=AVERAGE_WINDOW):
+    """The current averaged over the window that ends at each point, from the waveform's integral."""
+    time = numpy.asarray(time, float)
+    current = numpy.asarray(current, float)
+    if time.size < 2 or time[-1] - time[0] < window or numpy.any(numpy.diff(time) < 0):
+        raise MeasureError("the waveform is shorter than the averaging window or out of order")
+    charge = numpy.concatenate([[0.0], numpy.cumsum((current[1:] + current[:-1]) / 2 * numpy.diff(time))])
+    late = time >= time[0] + window
+    earlier = numpy.interp(time[late] - window, time, charge)
+    return time[late], (charge[late] - earlier) / window
+
+
 def main(folder):
     table = read_wrdata(Path(folder) / "powerup.dat", 6)
     time, current, supply, gate = table[:, 0], table[:, 1], table[:, 3], table[:, 5]
     settle, final = powerup_time(time, current, supply)
-    largest, when = peak(time, current)
+    largest, when = peak(*averaged(time, current))
+    spike, spike_at = peak(time, current)
     print(f"powerup_peak_ua = {largest * 1e6:.3f}")
     print(f"powerup_peak_at_us = {when * 1e6:.3f}")
     print(f"powerup_peak_vdd_v = {numpy.interp(when, time, supply):.3f}")
+    print(f"powerup_spike_ua = {spike * 1e6:.3f}")
+    print(f"powerup_spike_at_us = {spike_at * 1e6:.3f}")
     print(f"vgu_peak_v = {gate.max():.3f}")
     print(f"powerup_us = {settle * 1e6:.3f}")
     print(f"final_ua = {final * 1e6:.3f}")

@@ -97,9 +97,9 @@ def test_powerdown_post_fails_on_missing_or_garbled_data(tmp_path, text):
     assert done.returncode != 0
 
 
-def powerup_wave(first=40 * UA, second=300 * UA):
-    """VDD ramps from 25 to 27 us; two pulses on the pin, then full scale from 30 us."""
-    time = numpy.arange(0, 55 * US, 5e-9)
+def powerup_wave(first=40 * UA, second=300 * UA, step=5e-9):
+    """VDD ramps from 25 to 27 us; two 100 ns pulses on the pin, then full scale from 30 us."""
+    time = numpy.arange(0, 55 * US, step)
     supply = numpy.clip((time - 25 * US) / (2 * US), 0, 1) * VDD
     current = numpy.where(time > 30 * US, 255 * UA, 0.0)
     current[(time > 10 * US) & (time < 10.1 * US)] = first
@@ -116,13 +116,29 @@ def test_powerup_peak_is_the_larger_pulse_in_either_order(first, second):
     assert when == pytest.approx(10.05 * US if first > second else 28.05 * US, abs=0.06 * US)
 
 
+def test_average_of_a_known_pulse():
+    time = numpy.arange(0, 2 * US, 1e-9)
+    current = numpy.where((time >= 1 * US) & (time < 1.01 * US), 500 * UA, 100 * UA)
+    late, mean = powerup_post.averaged(time, current, 100e-9)
+    # 10 ns of 500 uA in a 100 ns window over 100 uA adds 40 uA
+    assert mean.max() == pytest.approx(140 * UA, rel=0.02)
+    assert late[0] == pytest.approx(100e-9)
+
+
+def test_average_refuses_a_short_waveform():
+    with pytest.raises(MeasureError):
+        powerup_post.averaged(numpy.array([0, 50e-9]), numpy.array([1.0, 1.0]), 100e-9)
+
+
 def test_powerup_post_counts_the_lead_before_vdd(tmp_path):
     write(tmp_path / "powerup.dat", *powerup_wave(first=900 * UA, second=100 * UA))
     done = subprocess.run([sys.executable, str(BENCHES / "powerup_post.py")], env={"SIGNOFF_DIR": str(tmp_path)},
                           capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     found = figures(done.stdout)
-    assert found["powerup_peak_ua"] == pytest.approx(900, abs=0.01)
+    # the 100 ns pulses are as long as the averaging window
+    assert found["powerup_peak_ua"] == pytest.approx(900, rel=0.06)
+    assert found["powerup_spike_ua"] == pytest.approx(900, abs=0.01)
     assert found["powerup_peak_vdd_v"] == pytest.approx(0)
     assert found["powerup_us"] == pytest.approx(30 - 25 - 1.7 / VDD * 2, abs=0.01)
 
@@ -131,3 +147,16 @@ def test_powerup_post_fails_on_a_missing_file(tmp_path):
     done = subprocess.run([sys.executable, str(BENCHES / "powerup_post.py")], env={"SIGNOFF_DIR": str(tmp_path)},
                           capture_output=True, text=True)
     assert done.returncode != 0
+
+
+def test_powerup_post_averages_a_nanosecond_spike(tmp_path):
+    time, current, supply, gate = powerup_wave(first=0.0, second=0.0, step=0.1e-9)
+    current[(time > 40 * US) & (time < 40.002 * US)] = 700 * UA
+    write(tmp_path / "powerup.dat", time, current, supply, gate)
+    done = subprocess.run([sys.executable, str(BENCHES / "powerup_post.py")], env={"SIGNOFF_DIR": str(tmp_path)},
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    # 2 ns at 445 uA above full scale in 100 ns adds about 9 uA
+    assert found["powerup_peak_ua"] == pytest.approx(255 + 445 * 0.02, abs=1.5)
+    assert found["powerup_spike_ua"] == pytest.approx(700, abs=0.01)
