@@ -63,7 +63,9 @@ C {devices/lab_pin.sym} 1540 130 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 1540 100 0 1 {name=l16 lab=VSS}
 T {DN1 is a weak pull-down (L = 4) on the 3 um2 gate of
 DP2 and DN2, so DELAYED rises 2 to 3 ns after ZERO.
-DP1 is strong, so DELAYED falls within about 0.3 ns.} 720 200 0 0 0.2 0.2 {}
+DP1 is strong, so DELAYED falls within about 0.7 ns.
+DELAYB's fast edge first kicks it above VDD through
+that gate's own capacitance.} 720 200 0 0 0.2 0.2 {}
 T {Pull-up enable} 700 480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 600 0 0 {name=AP1
 L=0.15
@@ -138,7 +140,9 @@ C {devices/lab_pin.sym} 2020 570 0 1 {name=l38 lab=PULL}
 C {devices/lab_pin.sym} 2020 630 0 1 {name=l39 lab=VSS}
 C {devices/lab_pin.sym} 2020 600 0 1 {name=l40 lab=VSS}
 T {PULL is ZERO and DELAYED: it rises late on entry
-and falls at once on exit.} 720 700 0 0 0.2 0.2 {}
+and falls at once on exit. AN1 and AN2 are stacked,
+so they are twice the minimum width. UP and UN drive
+the 12 um of gate of PK and KS.} 720 700 0 0 0.2 0.2 {}
 T {Gate enable} 700 980 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 1100 0 0 {name=OP1
 L=0.15
@@ -189,8 +193,8 @@ C {devices/lab_pin.sym} 1540 1070 0 1 {name=l54 lab=PASS}
 C {devices/lab_pin.sym} 1540 1130 0 1 {name=l55 lab=VSS}
 C {devices/lab_pin.sym} 1540 1100 0 1 {name=l56 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1760 1100 0 0 {name=XP
-L=0.15
-W=1
+L=0.5
+W=0.42
 nf=1
 mult=1
 model=pfet_01v8
@@ -212,38 +216,16 @@ C {devices/lab_pin.sym} 1980 1100 0 0 {name=l61 lab=PASS}
 C {devices/lab_pin.sym} 2020 1070 0 1 {name=l62 lab=PASSB}
 C {devices/lab_pin.sym} 2020 1130 0 1 {name=l63 lab=VSS}
 C {devices/lab_pin.sym} 2020 1100 0 1 {name=l64 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2240 1100 0 0 {name=GN
-L=0.15
-W=0.5
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2220 1100 0 0 {name=l65 lab=VDD}
-C {devices/lab_pin.sym} 2260 1070 0 1 {name=l66 lab=PASSD}
-C {devices/lab_pin.sym} 2260 1130 0 1 {name=l67 lab=PASS}
-C {devices/lab_pin.sym} 2260 1100 0 1 {name=l68 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2480 1100 0 0 {name=GP
-L=0.15
-W=1
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2460 1100 0 0 {name=l69 lab=VSS}
-C {devices/lab_pin.sym} 2500 1070 0 1 {name=l70 lab=PASS}
-C {devices/lab_pin.sym} 2500 1130 0 1 {name=l71 lab=PASSD}
-C {devices/lab_pin.sym} 2500 1100 0 1 {name=l72 lab=VDD}
 T {PASS is neither ZERO nor DELAYED: it falls at once on
-entry and rises late on exit. GN and GP are an always-on
-pass gate sized like XP and XN, so PASSD lags PASS by
-about as much as PASSB does.} 720 1200 0 0 0.2 0.2 {}
+entry and rises late on exit. OP1 and OP2 are stacked, so
+they are 2 um wide, and ON1 and ON2 are minimum. XP is
+weak (L = 0.5), so PASSB rises in about 0.3 ns on entry
+and its edge couples little into NGATE through NP1. XN
+only has the gates of NP1 and NN1 to pull down.} 720 1200 0 0 0.2 0.2 {}
 T {Gate drivers} 700 1480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 1600 0 0 {name=NP1
 L=0.15
-W=1
+W=0.42
 nf=1
 mult=1
 model=pfet_01v8
@@ -254,7 +236,7 @@ C {devices/lab_pin.sym} 820 1570 0 1 {name=l74 lab=VDD}
 C {devices/lab_pin.sym} 820 1630 0 1 {name=l75 lab=NDRIVE_P}
 C {devices/lab_pin.sym} 820 1600 0 1 {name=l76 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 1600 0 0 {name=NP2
-L=1
+L=0.8
 W=1
 nf=1
 mult=1
@@ -289,62 +271,15 @@ C {devices/lab_pin.sym} 1500 1600 0 0 {name=l85 lab=VDD}
 C {devices/lab_pin.sym} 1540 1570 0 1 {name=l86 lab=NGATE}
 C {devices/lab_pin.sym} 1540 1630 0 1 {name=l87 lab=NDRIVE_N}
 C {devices/lab_pin.sym} 1540 1600 0 1 {name=l88 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1760 1600 0 0 {name=PP1
-L=0.15
-W=1
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1740 1600 0 0 {name=l89 lab=PASSD}
-C {devices/lab_pin.sym} 1780 1570 0 1 {name=l90 lab=VDD}
-C {devices/lab_pin.sym} 1780 1630 0 1 {name=l91 lab=PDRIVE_P}
-C {devices/lab_pin.sym} 1780 1600 0 1 {name=l92 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 1600 0 0 {name=PP2
-L=1
-W=1
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1980 1600 0 0 {name=l93 lab=VSS}
-C {devices/lab_pin.sym} 2020 1570 0 1 {name=l94 lab=PDRIVE_P}
-C {devices/lab_pin.sym} 2020 1630 0 1 {name=l95 lab=PGATE}
-C {devices/lab_pin.sym} 2020 1600 0 1 {name=l96 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2240 1600 0 0 {name=PN1
-L=0.15
-W=0.5
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2220 1600 0 0 {name=l97 lab=PASSD}
-C {devices/lab_pin.sym} 2260 1570 0 1 {name=l98 lab=PDRIVE_N}
-C {devices/lab_pin.sym} 2260 1630 0 1 {name=l99 lab=VSS}
-C {devices/lab_pin.sym} 2260 1600 0 1 {name=l100 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2480 1600 0 0 {name=PN2
-L=2
-W=0.42
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2460 1600 0 0 {name=l101 lab=VDD}
-C {devices/lab_pin.sym} 2500 1570 0 1 {name=l102 lab=PGATE}
-C {devices/lab_pin.sym} 2500 1630 0 1 {name=l103 lab=PDRIVE_N}
-C {devices/lab_pin.sym} 2500 1600 0 1 {name=l104 lab=VSS}
-T {NP2, NN2, PP2 and PN2 are long, so they limit the current into the
-gates of TN and TP. On entry both gates then swing in about 1.5 ns,
-together and in opposite directions, and most of their charge cancels
-at the pin. PGATE's limiters are weaker than NGATE's because TP is
-smaller than TN. On exit NP2 lets NGATE rise more slowly than PGATE
-falls, so the gate's coupling into the pin lands while TP is already
-charging the cascode's drain from the pin. The switching devices sit
-at the rails, so their own gate coupling stays off NGATE and PGATE.} 720 1700 0 0 0.2 0.2 {}
+T {NP2 and NN2 limit the current into the gate of TN, so NGATE falls in
+about 0.5 ns on entry and rises in 1.2 to 2.1 ns on exit. The switching
+devices NP1 and NN1 sit at the rails, so their own gate coupling reaches
+NGATE only through the limiters. NP1 is minimum width for the same
+reason, and NN1 is near minimum because NN2 sets the current. On exit NGATE must reach 1.2 to 1.5 V before TN conducts, and
+meanwhile TN's gate-drain capacitance sources 2 to 4.5 uA from the pin
+while the array draws its new current from CD and SUM. NP2 (L = 0.8)
+balances the two, because a shorter NP2 raises the sourced peak and a
+longer one lets SUM fall further.} 720 1700 0 0 0.2 0.2 {}
 T {Keep-alive} 700 1980 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 2100 0 0 {name=KU
 L=4
@@ -374,7 +309,9 @@ T {At code 0, KU and KS sink 32 uA from SUM.
 The loop then stays near its operating point
 and the first code after 0 is a small-signal
 step. KS follows the pull-up, so the keep-alive
-flows only while PK can supply it.} 720 2200 0 0 0.2 0.2 {}
+flows only while PK can supply it. KU is 16
+copies of the core's bias diode BND (W = 4,
+L = 4), and KS is wide so that it drops little.} 720 2200 0 0 0.2 0.2 {}
 T {Pin gate and pull-up} 700 2480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 2600 0 0 {name=PK
 L=0.15
@@ -390,7 +327,7 @@ C {devices/lab_pin.sym} 820 2630 0 1 {name=l115 lab=CD}
 C {devices/lab_pin.sym} 820 2600 0 1 {name=l116 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 2600 0 0 {name=TN
 L=0.15
-W=40
+W=10
 nf=1
 mult=1
 model=nfet_01v8
@@ -400,23 +337,13 @@ C {devices/lab_pin.sym} 1020 2600 0 0 {name=l117 lab=NGATE}
 C {devices/lab_pin.sym} 1060 2570 0 1 {name=l118 lab=IOUT}
 C {devices/lab_pin.sym} 1060 2630 0 1 {name=l119 lab=CD}
 C {devices/lab_pin.sym} 1060 2600 0 1 {name=l120 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 2600 0 0 {name=TP
-L=0.15
-W=16
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1260 2600 0 0 {name=l121 lab=PGATE}
-C {devices/lab_pin.sym} 1300 2570 0 1 {name=l122 lab=CD}
-C {devices/lab_pin.sym} 1300 2630 0 1 {name=l123 lab=IOUT}
-C {devices/lab_pin.sym} 1300 2600 0 1 {name=l124 lab=VDD}
 T {At code 0, PK feeds the keep-alive current into the
-drain of OC from VDD while TN and TP isolate IOUT,
-so code 0 sinks nothing. TN carries the current at
-the low end of the pin window, where the cascode has
-0.15 V to spare, so it stays wide (W = 40). TP carries
-it only with the pin near VDD, where the cascode has
-more than 0.7 V to spare, so W = 16 is enough and
-injects less charge.} 720 2700 0 0 0.2 0.2 {}
+drain of OC from VDD while TN isolates IOUT, so code 0
+sinks nothing. PK (W = 4) parks CD about a threshold
+below VDD. The pin never rises above VDD - 0.2 V, so TN
+with its gate at VDD carries full scale and cascodes OC
+further. No PMOS touches IOUT, because with VDD at 0 V its
+drain junction to the well would conduct from the pin. TN is
+W = 10, which leaves OC about 80 mV at IOUT = 0.7 V at
+ss_cold (W = 4 pushes OC out of saturation there), and
+a narrower gate couples less charge into the pin.} 720 2700 0 0 0.2 0.2 {}

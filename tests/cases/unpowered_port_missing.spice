@@ -1,0 +1,4 @@
+* Stand-in for the unpowered bench with a port missing, which ngspice must refuse
+.subckt shirova_analog VDD VSS IREF IOUT L0 L1 L2 L3 L4 L5 L6 L7 L8 L9 L10 L11 L12 L13 L14 L15 L16 L17 L18 ZERO VCAS
+Rleak IOUT VSS 1meg
+.ends shirova_analog
