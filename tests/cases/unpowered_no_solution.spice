@@ -1,5 +1,5 @@
 * Stand-in for the unpowered bench: an inner node has no operating point with the pin above 1.5 V
-.subckt shirova_analog VDD VSS IREF IOUT L0 L1 L2 L3 L4 L5 L6 L7 L8 L9 L10 L11 L12 L13 L14 L15 L16 L17 L18 ZERO VCAS VCASG
+.subckt shirova_analog VDD VSS IREF IOUT EN READY L0 L1 L2 L3 L4 L5 L6 L7 L8 L9 L10 L11 L12 L13 L14 L15 L16 L17 L18 ZERO SLEEP VCAS VCASG
 Rleak IOUT VSS 1meg
 Bknot KNOT VSS I = 1u*(v(IOUT, VSS) - 1.5) + 1u*v(KNOT, VSS)*v(KNOT, VSS)
 Rref IREF VSS 1meg
