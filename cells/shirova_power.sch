@@ -597,19 +597,7 @@ C {devices/lab_pin.sym} 1020 3140 0 0 {name=l171 lab=SLEEP}
 C {devices/lab_pin.sym} 1060 3110 0 1 {name=l172 lab=SLEEPB}
 C {devices/lab_pin.sym} 1060 3170 0 1 {name=l173 lab=VSS}
 C {devices/lab_pin.sym} 1060 3140 0 1 {name=l174 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 3140 0 0 {name=CP1
-L=1
-W=1
-nf=1
-mult=1
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1260 3140 0 0 {name=l175 lab=READY}
-C {devices/lab_pin.sym} 1300 3110 0 1 {name=l176 lab=VDD}
-C {devices/lab_pin.sym} 1300 3170 0 1 {name=l177 lab=CLAMP}
-C {devices/lab_pin.sym} 1300 3140 0 1 {name=l178 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1520 3140 0 0 {name=CP2
+C {sky130_fd_pr/pfet_01v8.sym} 1520 3140 0 0 {name=CP
 L=0.5
 W=1
 nf=1
@@ -621,19 +609,7 @@ C {devices/lab_pin.sym} 1500 3140 0 0 {name=l179 lab=SLEEPB}
 C {devices/lab_pin.sym} 1540 3110 0 1 {name=l180 lab=VDD}
 C {devices/lab_pin.sym} 1540 3170 0 1 {name=l181 lab=CLAMP}
 C {devices/lab_pin.sym} 1540 3140 0 1 {name=l182 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1760 3140 0 0 {name=CN1
-L=0.5
-W=1
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1740 3140 0 0 {name=l183 lab=READY}
-C {devices/lab_pin.sym} 1780 3110 0 1 {name=l184 lab=CLAMP}
-C {devices/lab_pin.sym} 1780 3170 0 1 {name=l185 lab=CLAMP_MID}
-C {devices/lab_pin.sym} 1780 3140 0 1 {name=l186 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 3140 0 0 {name=CN2
+C {sky130_fd_pr/nfet_01v8.sym} 2000 3140 0 0 {name=CN
 L=0.5
 W=1
 nf=1
@@ -642,20 +618,18 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1980 3140 0 0 {name=l187 lab=SLEEPB}
-C {devices/lab_pin.sym} 2020 3110 0 1 {name=l188 lab=CLAMP_MID}
+C {devices/lab_pin.sym} 2020 3110 0 1 {name=l188 lab=CLAMP}
 C {devices/lab_pin.sym} 2020 3170 0 1 {name=l189 lab=VSS}
 C {devices/lab_pin.sym} 2020 3140 0 1 {name=l190 lab=VSS}
 T {LP and LN are
 minimum size.} 780 3210 0 0 0.2 0.2 {}
-T {CP1 is an lvt, so on the 2 us ramp at ss_cold
-CLAMP follows VDD from about 0.7 V, not 1 V.
-Its L = 1 keeps the awake leakage down. An lvt
-at L = 0.5 in both pull-ups added 0.38 uA at
-ff_hot. CP2 to CN2, W = 1, switch the 8 um2
-of clamp gates in a few ns.} 1260 3210 0 0 0.2 0.2 {}
-T {SLEEP reaches the clamps only through LP and LN, on this cell's VDD. The register's lines sit at
-the corner's VDD even while VDD ramps, so SLEEP must not drive a clamp's gate itself. CLAMP is high
-while SLEEP is high or READY is low.} 700 3340 0 0 0.2 0.2 {}
+T {CP and CN, W = 1, switch the
+8 um2 of clamp gates in a few ns.} 1260 3210 0 0 0.2 0.2 {}
+T {SLEEP reaches the clamps only through two inverters on this cell's VDD. The register's lines sit
+at the corner's VDD even while VDD ramps, so SLEEP must not drive a clamp's gate itself. READY
+reaches the clamps only through the register, which raises SLEEP within a nanosecond of READY
+falling. Driven from READY directly, the clamps tied the detector's high-impedance nodes to the
+whole circuit's operating point, and the DC sweeps fell back on transient operating points.} 700 3340 0 0 0.2 0.2 {}
 T {Clamps} 700 3520 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 3640 0 0 {name=KI
 L=1

@@ -201,6 +201,86 @@ sequence were looked at. RV1 and RV4 were confirmed by simulation before they we
      - powerup bench with IREF 25 us ahead of VDD and 6 us behind it, at every corner, recorded in
        ``doc/records.md``.
 
+Review of the corners, layout and model, and of the plan beyond the specification
+-----------------------------------------------------------------------------------
+
+The design with its core drawn and extracted was read again as built, with short benches on the
+cases below, and a fresh clone's CI was run on a machine that had only what ``.ci/run`` installs.
+The plan for power-down, the drawing of the other cells and the trim was then read against the
+design. The findings on drawing the remaining cells and on the trim (PB1 to PB4) belong to that
+later work and are not in this table yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV9
+     - Power-up with IREF 25 us before VDD, pin at 1.2 V. With VDD at 0 the reference cascode
+       has no gate drive, IREF pulls VGU to the top of its compliance, and code 255 loaded at
+       VDD near 1.4 V sank 5.27 mA at ss_cold. The bench looked only after VDD reached 1.7 V.
+     - serious
+     - A power cell with a supply detector works from VDD alone and holds READY low until VDD
+       has passed 1.1 to 1.45 V for 1.4 to 2.5 us. READY is the register's enable, so the
+       register holds code 0 with its sleep line high, and clamps take IREF, VGU and the
+       cascode's gate to VSS. Once awake the register holds code 0 for eight more edges, because
+       VGU overshoots by up to 24 mV while the reference's cascode bias comes up (441 uA on the
+       pin at ss_cold when the code loaded at once). The bench reports the peak over the whole
+       run.
+     - project row ``powerup_peak`` (at most 265 uA, the pin current averaged over 100 ns) at every
+       corner; rows ``supply_detector_start`` and ``supply_detector_threshold`` on the power cell
+       alone at every corner; the crossings and IREF with and after VDD in ``doc/records.md``.
+   * - RV10
+     - VDD at 0 V, pin at 1.2 V: 3.25 to 6.59 mA into the unpowered supply, most of it through
+       the drain-to-well junction of the park cell's PMOS pass device, a latch-up trigger.
+     - serious
+     - The pin's gate is one NMOS (W = 40) with its gate at VDD, and no PMOS touches IOUT. The
+       pin never rises above VDD - 0.2 V, so the NMOS carries full scale and cascodes the output
+       further.
+     - project row ``unpowered_pin`` (at most 1 uA, pin at 0.7, 1.2 and 1.9 V) at every corner,
+       and the planted fault ``tests/faults/park_pmos_gate.patch``, which puts the PMOS back and
+       reads 16 mA at tt. fullscale at ss_cold with the pin at VDD - 0.2 V.
+   * - RV11
+     - Code 0 at ff_hot: the pin leaked 0.31 nA at 1.5 V but 3.64 nA at 1.7 V, and the datasheet
+       gave only the first.
+     - cosmetic
+     - The datasheet gives the leakage at both ends of the window, awake at code 0 and in
+       power-down.
+     - sleep bench at every corner (0.11 nA at both ends at ff_hot with the NMOS-only gate).
+   * - RV12
+     - The random full-scale error at 3 sigma (1.38 %) comes from 16 samples; 64 give a sigma of
+       0.33 % on the extracted core, set almost wholly by the eight reference devices. The
+       reference block is called common-centroid, but the array it should share a centroid with
+       is not drawn.
+     - minor
+     - None yet. The drawing of the array is to place the reference's fingers on the array's
+       centre row and state the distance between the two centroids; the spread row is to take 64
+       samples; the production trim removes the rest.
+     - Not covered yet. The stretch row ``fs_error_spread`` (16 samples) stays missed in
+       ``signoff/pending``.
+   * - RV13
+     - A fresh machine's ``make test`` failed one test, because ``doc/plots.py`` imports
+       matplotlib and ``.ci/run`` installed only pytest and numpy.
+     - serious
+     - Every package is listed once in ``requirements.txt`` (Debian's on its ``# apt:`` lines),
+       which ``make deps`` installs and which ``make test``, ``make dac-tt`` and ``.ci/run`` all
+       go through.
+     - ``.ci/run`` in a fresh clone on a machine where nothing else was installed.
+   * - PB5
+     - Power-down supply current at most 0.1 uA at tt: the routed register draws about 1 uA with
+       CLK at 1 MHz, which the supply bench cannot see because the logic runs in Icarus.
+     - budget
+     - The analog row is an operating point of the analog cells with the register's lines as
+       sources and CLK stopped. The register's clocked current and its leakage are taken from the
+       flow's power report and stated in the datasheet. In the same row at ff_hot the 19 drivers
+       drew 6.2 uA, because each held a 0.15 um PMOS off; those pull-ups are now 0.25 um long.
+     - project rows ``pd_supply`` (tt and ss_cold) and ``pd_supply_hot`` (ff_hot) on the sleep
+       bench; the flow's figures ``supply_current_1mhz_*_ua`` and ``leakage_current_*_ua``.
+
 Cases from a second reading of the plan
 ---------------------------------------
 

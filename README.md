@@ -4,6 +4,8 @@ Shirova is an 8-bit current-output DAC for the excitation channel of an industri
 interface on SKY130. It sinks code × IREF/8 from its pin IOUT, which is 0 to 255 uA in 1 uA steps
 with the nominal 8 uA reference, and it holds that current while the pin sits anywhere from 0.7 V
 to VDD − 0.2 V, with VDD from 1.7 to 1.9 V and the junction from −40 to 125 C. Nothing is trimmed.
+An enable input EN powers it down, the pin carries no current into an unpowered supply, and a
+supply detector keeps the pin isolated while VDD ramps.
 
 The summed unit currents leave through one output cascode, whose gate is driven by a chain of
 three common-source gain stages that locks the summing node SUM (the feedback-gain-stage
@@ -12,22 +14,32 @@ first stage is an nfet_01v8_lvt, so SUM stays low enough to leave the cascode he
 when slow and cold. A replica path holds the reference mirror's drains at SUM's level.
 
 ```
- CODE[7:0], CLK, RST_N ──► shirova_logic: thermometer decoder and 20-bit register (Icarus via d_cosim)
-                                │ 15 segment lines, 4 bit lines                       │ ZERO
-                                ▼                                                     ▼
+ EN ──► shirova_power: supply detector ── READY ──┐
+        and power-down clamps on IREF, VGU, VCAS  ▼
+ CODE[7:0], CLK, RST_N ──► shirova_logic: thermometer decoder and 21-bit register (Icarus via d_cosim)
+        ▲ SLEEP ◄──────────────┤ 15 segment lines, 4 bit lines                        │ ZERO
+                               ▼                                                      ▼
                          19 × shirova_driver ──► ON/OFF ──┐                 keep-alive and output
  IREF ─► reference mirror ── VGU ──► shirova_array: 15 segments of 16 units,  steering at code 0
          8 units, switch copy,        bits of 8, 4, 2, 1, switch pairs         │
          cascode at VCASR ◄─ replica        │ SUM                │ DUMP           ▼
                                             ▼                    ▼
- IOUT ◄── transmission gate ◄── output cascode ◄── VCAS ◄── gain chain      shirova_dump:
+ IOUT ◄── NMOS pass gate ◄───── output cascode ◄── VCAS ◄── gain chain      shirova_dump:
           (off at code 0)       (source at SUM)             (stage 1 lvt on    NMOS follower
                                                             SUM, Miller across from VDD
                                                             stage 3)
 ```
 
-The core (`cells/shirova_core.sch`), the array (`cells/shirova_array.sch`, typed out by
-`cells/gen_array.py`), the switch driver and the dump follower are xschem schematics. The
+EN reaches the register through the power cell as READY, which stays low until VDD has passed
+1.1 to 1.45 V for 1.4 to 2.5 us. While READY is low the register holds code 0 and raises SLEEP,
+and the power cell's clamps take IREF, VGU and the output cascode's gate to VSS, so every bias
+current stops and the pin is isolated. A rising READY takes effect at the next edge of CLK, and
+the register then holds code 0, with the keep-alive running, for eight more edges while the
+reference settles. With VDD at 0 V the pin meets only an NMOS drain in the substrate.
+
+The core (`cells/shirova_core.sch`), the power cell, the code-0 park cell, the array
+(`cells/shirova_array.sch`, typed out by `cells/gen_array.py`), the switch driver and the dump
+follower are xschem schematics. The
 levels above them are hand-written SPICE in `spice/`, and the logic is SystemVerilog in `rtl/`.
 What each design choice fixes is kept in `doc/design_review.rst`, and each design failure met on
 the way in `doc/failures.md`.
@@ -81,7 +93,9 @@ its figure in `signoff/pending`, together with anything else that is not met.
 
 The machine needs the sign-off command `signoff`, ngspice with its XSPICE d_cosim and Icarus
 (`ivlng`), xschem, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, and
-the sky130A kit in `$PDK_ROOT`. Only a `SIGNOFF PASS` from `signoff run` is signed off.
+the sky130A kit in `$PDK_ROOT`. Only a `SIGNOFF PASS` from `signoff run` is signed off. The
+Python and Debian packages that the project uses are listed once, in `requirements.txt`, and
+`make deps` installs them; every target below goes through it, and so does `.ci/run`.
 
 Run the main job, the whole circuit's code sequence at the typical corner:
 
@@ -98,9 +112,10 @@ Pass the tests (builds the netlists and the logic first):
 `make signoff` runs `signoff run` on every configuration in `signoff/`, as CI does, and
 `make records` makes the runs that CI does not: each block's shortest bench at the crossing
 corners of `records/crossings.toml` (full scale, loop gain at codes 1, 16 and 255 at both pin
-ends, 127 to 128, exits from code 0, the dac sequence with its large steps, power-up), and the
-exits and power-up benches at the locked corners, with the full-scale sweep at tt with and
-without the 1 GOhm leak of its known answer. It writes every figure into the run log beside
+ends, 127 to 128, exits from code 0, the dac sequence with its large steps, power-up with IREF
+before, with and after VDD, power-down and wake-up, the supply detector, and the pin with VDD at
+0 V), and the exits and power-up benches at the locked corners, with the full-scale sweep at tt
+with and without the 1 GOhm leak of its known answer. It writes every figure into the run log beside
 the records, and fails when a run cannot measure. `bash benches/records.sh report` rewrites the log from the last runs.
 
 The datasheet, `doc/datasheet.md`, gives every row at the three corners with the run that made

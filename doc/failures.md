@@ -105,17 +105,72 @@ up to VDD, so the pin sat near 10 mV while VGU charged and "IREF first" was the 
 `iref_lead` later (25 us by default), by which time IREF has pulled its pin to the top of its
 compliance.
 
-That run found a pulse that is not fixed. With IREF there first, VGU starts high, and as VDD
-comes up IOUT sinks 0.9 to 1.86 mA, up to about seven times full scale, for 0.7 to 1.2 us before
-full scale settles (2.5 to 3.5 us after the ramp). A load that cannot take that pulse needs IREF
-applied after VDD.
+That run found a pulse. With IREF there first, VGU starts high, the register loaded code 255 while
+VDD was near 1.4 V, and the pin sank up to 5.27 mA at ss_cold. The bench then measured only after
+VDD reached 1.7 V, so it reported 0.9 to 1.9 mA. The fix is the power cell's supply detector and
+clamps (below), and the bench now takes the peak over the whole run.
 
 ## IOUT conducts into an unpowered supply
 
-With VDD at 0 V and the pin held at 1.2 V, IOUT sinks 3.3 to 6.6 mA. The cause is believed to
-be the drain junction of the park cell's transmission-gate PMOS into its well at VDD, but the
-path was not probed. It is not fixed, and the datasheet states that the pin must not be driven
-above 0.3 V while VDD is off.
+With VDD at 0 V and the pin held at 1.2 V, IOUT sank 3.3 to 6.6 mA, most of it through the drain
+junction of the park cell's PMOS pass device into its well at VDD. The pass device is now one NMOS
+with its gate at VDD, and the unpowered bench reads 3 pA or less at tt and ss_cold and 0.3 nA at
+ff_hot over the pin's 0.7 to 1.9 V.
+
+## The drivers leaked 6 uA in power-down at ff_hot
+
+The first power-down run drew 7.3 uA from VDD at ff_hot against 2 uA. Splitting VDD by cell gave
+6.2 uA in the 19 switch drivers: each holds its pull-up MP3 off at code 0, and a 0.15 um
+pfet_01v8 leaks about 0.19 uA/um at ff, 125 C, against 28 pA/um at 0.25 um. MP3 and MP4 are now
+W = 3.5, L = 0.25, which keeps their drive (299 against 289 uA at tt), and the row reads 0.6 uA.
+The power cell's own logic leaked 137 nA in its first cut for the same reason, and every logic
+device there is 0.5 um long.
+
+## VGU overshot after power-down
+
+With the clamps released, VGU rose from VSS and overshot its final value by 24 mV at ss_cold,
+because the reference's cascode bias VCASR comes from a copy of VGU and opens the reference leg
+late. Loaded at once, code 255 put 441 uA on the pin for about a microsecond. The register now
+holds code 0 for eight edges after every wake-up and reset, and the peak is 258 uA.
+
+## The supply detector fired below 0.5 V
+
+In weak inversion the detector's two-device stack could take all of its bias current, so READY
+rose with VDD at 0.46 V at tt. A veto node, driven by a standard PMOS against a copy of the stack's
+current, now holds READY low until VDD passes about 0.5 V. On a 2 us ramp the sense node also
+lagged VDD by 0.8 V and the output pulsed for 130 ns below the threshold, and READY coupled up to
+0.39 V. A 34 fF MIM from VDD to the sense node and another from READY to VSS stop both. The
+clamps came on only above 1 V at ss_cold until the NAND's pull-up on READY became an lvt.
+
+## Clamps driven from READY spoiled the full-scale sweep
+
+The first power cell turned its clamps on when SLEEP was high or READY low, through a NAND. Under
+signoff's HSPICE-compatible ngspice settings the whole circuit's operating point then failed every
+Newton and gmin ladder and fell back on a transient, at the first point and at points of the tight
+sweep, and fs_change read 0.014 LSB at tt against 5.2e-6 LSB without the cell. The detector's
+nodes, which carry a fraction of a microampere, were tied through the clamps to IREF, VGU and VCAS.
+The clamps now follow SLEEP alone, through two inverters. READY still reaches them, because the
+register raises SLEEP within a nanosecond of READY falling, and every operating point converges.
+
+## Long devices failed in signoff's models
+
+A pfet_01v8_lvt of L = 80 gave "could not find a valid modelname", because the model set that
+signoff hands over stops at L = 20.2 um while the kit's binned library goes to 100. The detector's
+long current sources are four L = 20 devices in series.
+
+## EN was left out of the flow's constraints
+
+The first cut of the flow's constraints listed CLK, RST_N and CODE but not EN, so the recovery
+and removal paths from EN to the sleep flop and the cleared flops were never timed. EN is now
+constrained, and those paths are the worst asynchronous ones, with positive slack.
+
+## The power-up peak held the code-0 exit spike
+
+With the pin held at 1.2 V by a source, leaving code 0 at the end of the power-up sinks a spike of
+500 to 700 uA for about a nanosecond, as the pin's charge fills the cascode's drain. Every exit from
+code 0 does this, and the exits bench records it. The power-up row takes the pin current averaged
+over 100 ns, about three time constants of the bench load, and the bench prints the raw spike
+beside it.
 
 ## The Miller-capacitor fault stopped failing once the core was extracted
 
