@@ -23,6 +23,13 @@ def figures(text):
     return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
 
 
+def post(script, folder):
+    """(exit code, printed figures, standard error) of a post script run on a folder."""
+    done = subprocess.run([sys.executable, str(BENCHES / script)], env={"SIGNOFF_DIR": str(folder)},
+                          capture_output=True, text=True)
+    return done.returncode, figures(done.stdout), done.stderr
+
+
 def powerdown_wave(wake=3.3 * US, settled=10.0 * US, sleep=23.3 * US, spike=-4 * UA, end=26 * US):
     """EN high from wake to sleep; the pin ramps to 255 uA and stays within 0.1 LSB from settled on,
     with one excursion of 0.8 LSB at settled - 1 us, and one spike after EN falls."""
@@ -72,10 +79,8 @@ def test_wakeup_refuses_a_pin_far_from_full_scale():
 
 def test_powerdown_post_prints_the_sourced_peak(tmp_path):
     write(tmp_path / "powerdown.dat", *powerdown_wave(spike=-4 * UA))
-    done = subprocess.run([sys.executable, str(BENCHES / "powerdown_post.py")], env={"SIGNOFF_DIR": str(tmp_path)},
-                          capture_output=True, text=True)
-    assert done.returncode == 0, done.stderr
-    found = figures(done.stdout)
+    code, found, errors = post("powerdown_post.py", tmp_path)
+    assert code == 0, errors
     assert found["pd_entry_sourced_ua"] == pytest.approx(4.0, abs=0.01)
     assert found["pd_entry_sunk_ua"] == pytest.approx(255.0, abs=0.2)
     assert found["wakeup_us"] == pytest.approx(5.71, abs=0.01)
@@ -83,18 +88,16 @@ def test_powerdown_post_prints_the_sourced_peak(tmp_path):
 
 def test_powerdown_post_reads_no_sourcing_as_zero(tmp_path):
     write(tmp_path / "powerdown.dat", *powerdown_wave(spike=3 * UA))
-    done = subprocess.run([sys.executable, str(BENCHES / "powerdown_post.py")], env={"SIGNOFF_DIR": str(tmp_path)},
-                          capture_output=True, text=True)
-    assert done.returncode == 0, done.stderr
-    assert figures(done.stdout)["pd_entry_sourced_ua"] == 0
+    code, found, errors = post("powerdown_post.py", tmp_path)
+    assert code == 0, errors
+    assert found["pd_entry_sourced_ua"] == 0
 
 
 @pytest.mark.parametrize("text", ["", "0 1 0\n1 2 0\n", "0 1 0 x 0 1\n1 2 0 1 0 1\n"])
 def test_powerdown_post_fails_on_missing_or_garbled_data(tmp_path, text):
     (tmp_path / "powerdown.dat").write_text(text)
-    done = subprocess.run([sys.executable, str(BENCHES / "powerdown_post.py")], env={"SIGNOFF_DIR": str(tmp_path)},
-                          capture_output=True, text=True)
-    assert done.returncode != 0
+    code, found, errors = post("powerdown_post.py", tmp_path)
+    assert code != 0
 
 
 def powerup_wave(first=40 * UA, second=300 * UA, step=5e-9):
@@ -132,10 +135,8 @@ def test_average_refuses_a_short_waveform():
 
 def test_powerup_post_counts_the_lead_before_vdd(tmp_path):
     write(tmp_path / "powerup.dat", *powerup_wave(first=900 * UA, second=100 * UA))
-    done = subprocess.run([sys.executable, str(BENCHES / "powerup_post.py")], env={"SIGNOFF_DIR": str(tmp_path)},
-                          capture_output=True, text=True)
-    assert done.returncode == 0, done.stderr
-    found = figures(done.stdout)
+    code, found, errors = post("powerup_post.py", tmp_path)
+    assert code == 0, errors
     # the 100 ns pulses are as long as the averaging window
     assert found["powerup_peak_ua"] == pytest.approx(900, rel=0.06)
     assert found["powerup_spike_ua"] == pytest.approx(900, abs=0.01)
@@ -144,19 +145,16 @@ def test_powerup_post_counts_the_lead_before_vdd(tmp_path):
 
 
 def test_powerup_post_fails_on_a_missing_file(tmp_path):
-    done = subprocess.run([sys.executable, str(BENCHES / "powerup_post.py")], env={"SIGNOFF_DIR": str(tmp_path)},
-                          capture_output=True, text=True)
-    assert done.returncode != 0
+    code, found, errors = post("powerup_post.py", tmp_path)
+    assert code != 0
 
 
 def test_powerup_post_averages_a_nanosecond_spike(tmp_path):
     time, current, supply, gate = powerup_wave(first=0.0, second=0.0, step=0.1e-9)
     current[(time > 40 * US) & (time < 40.002 * US)] = 700 * UA
     write(tmp_path / "powerup.dat", time, current, supply, gate)
-    done = subprocess.run([sys.executable, str(BENCHES / "powerup_post.py")], env={"SIGNOFF_DIR": str(tmp_path)},
-                          capture_output=True, text=True)
-    assert done.returncode == 0, done.stderr
-    found = figures(done.stdout)
+    code, found, errors = post("powerup_post.py", tmp_path)
+    assert code == 0, errors
     # 2 ns at 445 uA above full scale in 100 ns adds about 9 uA
     assert found["powerup_peak_ua"] == pytest.approx(255 + 445 * 0.02, abs=1.5)
     assert found["powerup_spike_ua"] == pytest.approx(700, abs=0.01)

@@ -1,28 +1,31 @@
 # Shirova datasheet
 
-Shirova is an 8-bit current-output DAC for the excitation channel of an industrial sensor interface on SKY130. It sinks code × IREF/8 through its pin IOUT, which is 0 to 255 uA in 1 uA steps from an 8 uA reference, and it is meant to drive an RTD or a bridge. Its main property is output resistance. Full-scale current holds within about 0.1 nA while the pin moves from 0.7 V to VDD − 0.2 V. Nothing is trimmed, and every figure below is untrimmed.
+Shirova is an 8-bit current-output DAC for the excitation channel of an industrial sensor interface on SKY130. It sinks code × IREF/8 through its pin IOUT, which is 0 to 255 uA in 1 uA steps from an 8 uA reference, and it is meant to drive an RTD or a bridge. An enable input powers it down to a few nA at room temperature, and with its supply off the pin carries no current into the chip. Its main property is output resistance. Full-scale current holds within about 0.1 nA while the pin moves from 0.7 V to VDD − 0.2 V. Nothing is trimmed, and every figure below is untrimmed.
 
 The summed unit currents leave through one output cascode, whose gate is driven by a chain of three common-source gain stages that locks the summing node. This is the feedback-gain-stage regulated cascode of *Accurate Current Mirror with High Output Impedance*, section 2.2. A new code is loaded on the rising edge of a 1 MHz update clock.
 
-Every figure in this sheet comes from simulation in ngspice with the kit's SKY130 models. None is from silicon. Each figure names the run that made it (see Runs at the end) and says whether it is from the model, the schematic or the extracted core. "Extracted" means the drawn core (output cascode, gain chain, replica path and reference mirror) extracted with its wiring capacitance and simulated inside the schematic array, switch drivers, dump follower and code-0 park cell. That is how the sign-off configuration simulates the IP.
+Every figure in this sheet comes from simulation in ngspice with the kit's SKY130 models. None is from silicon. Each figure names the run that made it (see Runs at the end) and says whether it is from the model, the schematic or the extracted core. "Extracted" means the drawn core (output cascode, gain chain, replica path and reference mirror) extracted with its wiring capacitance and simulated inside the schematic array, switch drivers, dump follower, code-0 park cell and power cell. That is how the sign-off configuration simulates the IP.
 
 ## Block diagram
 
 ```
- CODE[7:0], CLK, RST_N ──► register and thermometer decoder ──► 19 switch drivers
-                                                                    │
+ EN ──► power cell: supply detector ── READY ──► register and thermometer decoder ──► 19 switch drivers
+        clamps on IREF, VGU, VCAS ◄── SLEEP ──┘   ▲ CODE[7:0], CLK, RST_N                │
+                                                                                    │
  IREF ──► reference mirror ── VGU ──► unit array: 15 segments of 16 units, bits of 8, 4, 2, 1 units
           (8 units, cascode)               │ SUM                        │ DUMP
                 │                          ▼                            ▼
           replica path          output cascode ◄── gain chain     dump follower
                                       │        (3 stages, Miller)
                                       ▼
- IOUT ◄──────────────── transmission gate (open at code 0)
+ IOUT ◄──────────────── NMOS pass gate (open at code 0)
 ```
 
 The four MSBs of CODE are decoded into 15 thermometer segments of 16 units each, and the four LSBs switch binary groups of 8, 4, 2 and 1 units. Each group is steered by a differential NMOS switch pair either to the summing node SUM or to the dump node DUMP, which a source follower holds near SUM. The reference mirror runs eight unit devices on IREF, so one unit carries IREF/8. A replica path holds the reference devices' drains at SUM's level, which keeps the reference and the array at the same drain voltage.
 
-At code 0 the pin is isolated by a transmission gate, and a 32 uA keep-alive current runs through the cascode from VDD so that the loop stays at its operating point for the next code.
+At code 0 the pin is isolated by an NMOS pass gate, and a 32 uA keep-alive current runs through the cascode from VDD so that the loop stays at its operating point for the next code.
+
+EN reaches the register through the power cell, whose supply detector raises READY only once VDD has been valid for a short delay. While READY is low the register holds code 0 and raises its SLEEP line, and the power cell then takes IREF, the unit gate line VGU and the cascode's gate to VSS, so every bias current stops and the pin is isolated. A rising READY takes effect at the next rising edge of CLK, and the register holds code 0 for eight more edges while the reference settles.
 
 ## Pins
 
@@ -31,9 +34,10 @@ At code 0 the pin is isolated by a transmission gate, and a 32 uA keep-alive cur
 | VDD | supply | 1.7 to 1.9 V, shared by the analog cells and the logic |
 | VSS | ground | |
 | IREF | input | reference current, 8 uA into the pin. The pin sits at 0.52 to 0.65 V |
-| IOUT | output | sinks code × IREF/8. Must stay between 0.7 V and VDD − 0.2 V |
+| IOUT | output | sinks code × IREF/8. Must stay between 0.7 V and VDD − 0.2 V while VDD is on; with VDD at 0 V it may sit anywhere up to 1.9 V |
 | CLK | input | update clock, 1 MHz. CODE is sampled on the rising edge |
-| RST_N | input | asynchronous reset, active low. Clears the register to code 0 |
+| RST_N | input | asynchronous reset, active low. Clears the register to code 0; the next code is loaded on the eighth rising edge after release |
+| EN | input | enable, active high. Low powers the IP down at once; high takes effect at the next rising edge of CLK |
 | CODE[7:0] | input | straight binary code, stable around the rising edge of CLK |
 
 ## Operating conditions
@@ -130,20 +134,47 @@ The loop gain is taken at the cascode gate by Tian's two injections, with the be
 |---|---|---|---|---|---|---|---|
 | Output current noise | 10 kHz, code 255, IOUT held at 1.2 V | 104.6 | 109.8 | 115.0 | pA/rtHz | ≤ 150 at tt | R5, extracted |
 | Output current noise | same, schematic core | | 109.8 | | pA/rtHz | ≤ 150 | R6, schematic |
-| Supply current, analog cells and drivers | code 255, IOUT = 1.2 V | 57.0 | 57.0 | 66.9 | uA | ≤ 150 at tt | R9, extracted |
-| Supply current of the logic | 1 MHz clock | 1.04 | | 1.28 | uA | | R10, routed logic |
+| Supply current, analog cells and drivers | code 255, IOUT = 1.2 V | 57.35 | 57.51 | 61.37 | uA | ≤ 150 at tt | R9, extracted |
+| Supply current of the logic | 1 MHz clock | 1.26 | | 1.55 | uA | | R10, routed logic |
 
 Output noise is from a .noise analysis with the pin held by an ideal source, so the load's own noise is left out. The reference mirror dominates, because its noise reaches the output multiplied by about 255/8. ngspice has no periodic noise analysis and the switches are static in .noise, so the figure is an estimate for a circuit that is clocked at 1 MHz. The extracted and schematic cores give the same 109.8 pA/rtHz at tt.
 
-The logic runs behaviourally in Icarus during the whole-circuit benches, so the supply bench sees no logic current. The logic's own figure is the total power of the routed register and decoder from the flow's power report, divided by the supply of the Liberty corner: 1.67 uW at the slow corner (1.6 V, −40 C) is 1.04 uA, and 2.50 uW at the fast corner (1.95 V, −40 C) is 1.28 uA. The report uses the flow's default switching activity. At tt the IP therefore draws about 58 uA at code 255.
+The logic runs behaviourally in Icarus during the whole-circuit benches, so the supply bench sees no logic current. The logic's own figure is the total power of the routed register and decoder from the flow's power report, divided by the supply of the Liberty corner: 1.26 uA at the slow corner (1.6 V, −40 C) and 1.55 uA at the fast corner (1.95 V, −40 C). The report uses the flow's default switching activity. At tt the IP therefore draws about 59 uA at code 255. At ff_hot the analog figure went from 66.9 to 61.4 uA when the drivers' pull-ups became 0.25 um long, because at 0.15 um they leaked about 0.3 uA each.
+
+### Power-down, power-up and the unpowered pin
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source |
+|---|---|---|---|---|---|---|---|
+| Supply current of the analog cells, EN low | CLK stopped, inputs static, IREF = 8 uA, IOUT = VDD − 0.2 V | 0.0041 | 0.0071 | 0.61 | uA | ≤ 0.1 at tt, ≤ 2 at ff_hot (project rows) | R16, extracted |
+| IOUT leakage, EN low | worst of IOUT = 0.7 V and VDD − 0.2 V | 0.0030 | 0.0032 | 0.11 | nA | ≤ 1 at tt, ≤ 50 at ff_hot (project rows) | R16, extracted |
+| IOUT leakage at code 0, awake | IOUT = 0.7 V | 0.0007 | 0.0007 | 0.109 | nA | | R16, extracted |
+| IOUT leakage at code 0, awake | IOUT = VDD − 0.2 V | 0.0015 | 0.0016 | 0.110 | nA | | R16, extracted |
+| IOUT current with VDD at 0 V | EN, CLK, CODE and IREF at 0, IOUT at 0.7, 1.2 and 1.9 V, worst | 0.0019 | 0.0026 | 0.29 | nA | ≤ 1000 (project row) | R16, extracted |
+| Wake-up time | EN rising with code 255 waiting, to within 0.5 LSB of full scale | 9.4 | 10.3 | 11.3 | us | ≤ 20 (project row) | R16, extracted |
+| Peak current sourced out of IOUT, entering power-down | EN falling at code 255 | 1.2 | 1.8 | 3.0 | uA | ≤ 10 (project row) | R16, extracted |
+| Peak IOUT current during power-up, 100 ns average | IREF 25 us before VDD, EN high, code 255, IOUT = 1.2 V | 255.65 | 255.65 | 257.87 | uA | ≤ 265 (project row) | R16, extracted |
+| Peak IOUT current during power-up, raw | same, the spike of leaving code 0 | 320 | 320 | 501 | uA | | R16, extracted |
+| Supply detector threshold, rising VDD | VDD ramp over 500 us, EN high | 1.10 | 1.30 | 1.45 | V | ≤ 1.6 (project row) | R16, power cell alone |
+| Supply detector release, falling VDD | same | 1.00 | 1.21 | 1.38 | V | | R16, power cell alone |
+| READY delay after the threshold | VDD ramp over 2 us | 1.41 | 1.57 | 2.09 | us | | R16, power cell alone |
+| EN falling to READY low | | 0.88 | 1.09 | 1.31 | ns | | R16, power cell alone |
+| Supply current of the power cell, awake | EN high | 0.36 | 0.55 | 0.74 | uA | | R16, power cell alone |
+| Supply current of the logic, CLK stopped | leakage of the routed register | 0.000078 | | 0.00065 | uA | | R10, routed logic |
+| Supply current of the logic, CLK at 1 MHz | routed register | 1.26 | | 1.55 | uA | | R10, routed logic |
+
+The power-down rows are operating points of the analog cells with the register's lines held by sources at code 0 and SLEEP high, so the register's own current is not in them. That comes from the flow's power report (R10) at its slow and fast Liberty corners, both at −40 C, so the leakage figure holds for cold silicon only. With CLK running at 1 MHz in power-down the IP draws about 1.3 to 1.6 uA, almost all of it the register's clock, so a user stops CLK for the lowest figure.
+
+The wake-up time runs from EN rising to the last exit of the pin current from the 0.5 LSB band around full scale. It holds the supply detector's delay (1.1 to 2.1 us), the wait for the next clock edge, eight edges of code 0 while VGU charges from IREF and settles, and the settling of code 255. Power-down from code 255 sinks a spike of up to 288 uA for a nanosecond as the cascode's gate is pulled down, and sources at most 3.0 uA.
+
+In the power-up run VDD ramps from 0 to its corner value in 2 us, 25 us after IREF has been applied, with EN tied to VDD and code 255 waiting. IREF charges VGU to 1.7 to 1.9 V while VDD is off, but the pin meets only the pass gate's NMOS drain in the substrate, so it sinks nothing. As VDD comes up the clamps discharge VGU, and the register wakes once READY is up. The peak is taken on the pin current averaged over 100 ns, about three time constants of the bench load. The raw peak is the nanosecond spike of leaving code 0, as the pin's charge fills the cascode's drain, which every exit from code 0 makes (Dynamic performance).
 
 ### Logic
 
 | Parameter | Result | Limit | Source |
 |---|---|---|---|
 | Violations after detailed routing, antenna violations | 0, 0 | 0, 0 | R10 |
-| Worst setup slack, slow and fast corners, 5 % derate | 496.4 ns | ≥ 0 | R10 |
-| Worst hold slack, same | 0.22 ns | ≥ 0 | R10 |
+| Worst setup slack, slow and fast corners, 5 % derate | 496.5 ns | ≥ 0 | R10 |
+| Worst hold slack, same | 0.19 ns | ≥ 0 | R10 |
 | Testbench mismatches against its reference model | 0 | 0 | R12 |
 | Codes compared | 256 | ≥ 256 | R12 |
 | Unknown outputs after reset | 0 | 0 | R12 |
@@ -196,13 +227,19 @@ IREF takes 8 uA into the pin from the integrator's reference source. The pin sit
 
 ### Code 0
 
-RST_N clears the register to code 0, and code 0 can also be written at any time. At code 0 the transmission gate opens the pin, and the 32 uA keep-alive runs from VDD through the cascode's drain. The pin then sinks only leakage, 1.2 pA at tt and 0.31 nA at ff_hot with the pin at 1.5 V (R3). The gate's enables are break-before-make, so the pull-up from VDD does not drive the pin (Records outside CI, section "After break-before-make"). Note that the keep-alive is drawn from VDD at code 0 in place of the code's own current.
+RST_N clears the register to code 0, and code 0 can also be written at any time. At code 0 the NMOS pass gate isolates the pin, and the 32 uA keep-alive runs from VDD through the cascode's drain. The pin then sinks only leakage, 0.7 to 3 pA at tt and ss_cold and 0.11 nA at ff_hot, at either end of the pin window (R16). The gate's enables are break-before-make, so the pull-up from VDD does not drive the pin. Note that the keep-alive is drawn from VDD at code 0 in place of the code's own current.
 
-Leaving code 0 is a small step for the loop, because the chain has stayed at its operating point. The first code after 0 therefore settles like any other step (0 to 255 within 0.5 LSB in 107 to 239 ns). The pin sees a sunk spike of up to 529 uA on the exit and up to 8.3 uA sourced on the entry (R8), each lasting a nanosecond or less.
+Leaving code 0 is a small step for the loop, because the chain has stayed at its operating point. The first code after 0 therefore settles like any other step. The pin sees a sunk spike on the exit and a smaller sourced one on the entry (R8), each lasting a nanosecond or less.
+
+### Power-down
+
+EN low powers the IP down at once, without a clock edge. The register clears to code 0 and raises SLEEP, the pass gate isolates the pin, and the power cell takes IREF, VGU and the cascode's gate to VSS. IREF then flows into the power cell's switch, so the reference source keeps its load, with the pin at 4 to 7 mV (R16). EN high takes effect at the next rising edge of CLK, and the first code is loaded on the eighth edge after that, so with CLK at 1 MHz the pin reaches full scale 9.4 to 11.3 us after EN rises. A code written during those edges is held back until then. In power-down the analog cells draw a few nA at room temperature and 0.6 uA at ff_hot, and the register draws its clock current unless CLK is stopped.
 
 ### Power-up
 
-The IP has no power-down input, and with IREF off it draws no bias current. In the power-up bench VDD ramps from 0 in 2 us, RST_N is released at 1 us and code 255 is loaded on the first clock edge. With IREF applied from the start, full scale is within 0.5 LSB of its final value 3.8 to 4.8 us after VDD reaches 1.7 V (R7). With IREF switched on 6 us after the ramp starts, it settles 6.4 to 6.9 us after IREF arrives. When IREF is applied 25 us before VDD, it charges VGU until its pin reaches the top of its own compliance, and full scale is within 0.5 LSB 2.5 to 3.5 us after VDD reaches 1.7 V (R13). The units then start from a high VGU, and the pin sinks a pulse of 0.9 to 1.9 mA that falls below 300 uA within 1.2 us. RST_N should be held low while VDD ramps, so that the register starts at code 0. IOUT must not be driven above 0.3 V while VDD is off: with VDD at 0 V and the pin at 1.2 V the pin sank 3.3 to 6.6 mA in simulation, most likely through the drain junction of the output gate's PMOS into its well. The whole-circuit benches release it at 4 us and load the first code 8.5 us after the ramp ends.
+VDD and IREF may come up in either order, and EN may be tied to VDD. The power cell's supply detector holds READY low until VDD has passed 1.10 to 1.45 V for 1.4 to 2.1 us, and the register holds code 0 with SLEEP high until then. With VDD at 0 V the pin carries at most 0.29 nA anywhere up to 1.9 V (R16), because the only device on it is the pass gate's NMOS, whose drain sits in the substrate.
+
+In the power-up bench VDD ramps from 0 in 2 us, RST_N is released 1 us into the ramp, CLK runs from 1.5 us into the ramp and code 255 waits. With IREF applied 25 us before VDD, the pin never sinks more than 257.9 uA averaged over 100 ns, and full scale is within 0.5 LSB 9.7 to 10.6 us after VDD reaches 1.7 V (R16). The figures with IREF applied with VDD and 6 us after it are in *Records outside CI*, section "Power-up". The whole-circuit benches release RST_N at 4 us and load their first code at 14.5 us, 12.5 us after the ramp ends.
 
 ### Untrimmed accuracy and the production trim
 
@@ -212,7 +249,7 @@ A production trim of full scale will follow. It corrects gain only, so it must s
 
 ## Runs
 
-The simulations used the main sign-off configuration, except R11, which uses the core's own, with one ngspice thread a run and two runs at a time. R1 to R5 are the runs of `make plots` on commit b451b8b, and R6, R7 and R9 were run on commit 9834fd0, which has the same cells and benches. R11 and R12 were run on commit b451b8b, and R13 on commit 87ed928, whose power-up bench feeds IREF from a supply of its own and starts VDD `iref_lead` later. R14 was run on commit 5a872db. R10 ran the flow on commit 1f4199f, and its power figures were read from the same reports with `python3 flow/run.py --report-only` on commit e518ea3. In the table, "three corners" stands for `--corner tt,ss_cold,ff_hot`.
+The simulations used the main sign-off configuration, except R11, which uses the core's own, with one ngspice thread a run and two runs at a time. R1 to R5 are the runs of `make plots` on commit ed09702, and R6 and R7 were run on commit 9834fd0, an earlier design without the power cell. R9 was run on commit ed09702. R11 was run on commit b451b8b (the core, unchanged since), R12 on commit ed09702, and R13 on commit 87ed928, whose power-up bench feeds IREF from a supply of its own and starts VDD `iref_lead` later. R14 was run on commit 5a872db. R10 ran the flow (`python3 flow/run.py`) on commit 6a8c26f, the register with EN, its sleep line and the wake count, and its supply and leakage currents are the report's total and leakage power over the Liberty corner's supply. R16 was run on commit ed09702. In the table, "three corners" stands for `--corner tt,ss_cold,ff_hot`.
 
 | Run | Command | Simulated |
 |---|---|---|
@@ -230,6 +267,7 @@ The simulations used the main sign-off configuration, except R11, which uses the
 | R12 | `signoff sim signoff/shirova.toml logic` | register and decoder in Icarus |
 | R13 | `signoff sim signoff/shirova.toml powerup --at iref_lead=25e-6`, three corners, one run each | extracted core, logic in Icarus |
 | R14 | `signoff sim signoff/shirova.toml model`, three corners (`make plots-linearity`) | model built on the unit cell and the extracted core, against the extracted core in the schematic array |
+| R16 | `signoff sim signoff/shirova.toml sleep powerdown unpowered ready powerup`, three corners | extracted core; the powerdown and powerup benches with the logic in Icarus; ready on the power cell alone |
 | R15 | `signoff run signoff/shirova.toml` in `.ci/run` on a fresh clone at commit 20c3c91, row fs_error_spread (bench fullscale_spread, 16 samples at tt) | extracted core in the schematic array, every device's mismatch drawn |
 
 The model and its bench are described in the *Shirova model* document. The stretch row for the random full-scale error, over 16 mismatch samples at tt, reads 1.38 % at three sigma about the mean against its aim of 1 % (*Records outside CI*, section "Random full-scale error").
