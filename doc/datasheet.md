@@ -1,6 +1,6 @@
 # Shirova datasheet
 
-Shirova is an 8-bit current-output DAC for the excitation channel of an industrial sensor interface on SKY130. It sinks code × IREF/8 through its pin IOUT, which is 0 to 255 uA in 1 uA steps from an 8 uA reference, and it is meant to drive an RTD or a bridge. An enable input powers it down to a few nA at room temperature, and with its supply off the pin carries no current into the chip. Its main property is output resistance. Full-scale current holds within about 0.1 nA while the pin moves from 0.7 V to VDD − 0.2 V. Nothing is trimmed, and every figure below is untrimmed.
+Shirova is an 8-bit current-output DAC for the excitation channel of an industrial sensor interface on SKY130. It sinks code × IREF/8 through its pin IOUT, which is 0 to 255 uA in 1 uA steps from an 8 uA reference, and it is meant to drive an RTD or a bridge. An enable input powers it down to a few nA at room temperature, and with its supply off the pin carries no current into the chip. Its main property is output resistance. Full-scale current holds within about 10 pA while the pin moves from 0.7 V to VDD − 0.2 V. Nothing is trimmed, and every figure below is untrimmed.
 
 The summed unit currents leave through one output cascode, whose gate is driven by a chain of three common-source gain stages that locks the summing node. This is the feedback-gain-stage regulated cascode of *Accurate Current Mirror with High Output Impedance*, section 2.2. A new code is loaded on the rising edge of a 1 MHz update clock.
 
@@ -68,22 +68,22 @@ LSB is 1 uA. The Limit column gives the specification's limit, or the project's 
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|---|
-| Full-scale current | code 255, IOUT = 1.2 V | 255.065 | 255.182 | 255.331 | uA | | R1, extracted |
-| Systematic full-scale error | against 255/8 × IREF, IOUT = 1.2 V | 0.025 | 0.071 | 0.130 | % | ≤ 0.3 | R1, extracted |
-| Random full-scale error, 3 sigma | 16 mismatch samples, IOUT = 1.2 V, tt | | 1.38 | | % | ≤ 1 (project, stretch, missed) | R15, extracted |
-| Full-scale change over the pin window | code 255, IOUT 0.7 V to VDD − 0.2 V | 0.000016 | 0.000018 | 0.000105 | LSB | ≤ 0.1 (stretch 0.02) | R1, extracted |
-| Output resistance | slope of the same sweep | 23 | 56 | 58 | GOhm | | R1, extracted |
-| Current at code 1 | IOUT at the bench load | 1.0005 | 1.0005 | 1.0038 | uA | | R3, extracted |
-| Current at code 0 | IOUT at the bench load (1.5 V) | 0.0012 | 0.0012 | 0.31 | nA | | R3, extracted |
-| INL, 3 sigma | worst over the pin window | 0.171 | 0.210 | 0.244 | LSB | ≤ 0.5 | R14, model |
-| DNL, 3 sigma | worst over the pin window | 0.125 | 0.153 | 0.177 | LSB | | R14, model |
-| Model against transistors | every sixteenth code and 255, IOUT = 1.2 V | 0.0001 | 0.0001 | 0.0036 | LSB | ≤ 0.1 | R14, model against extracted |
+| Full-scale current | code 255, IOUT = 1.2 V | 255.060 | 255.181 | 255.331 | uA | | R1, extracted |
+| Systematic full-scale error | against 255/8 × IREF, IOUT = 1.2 V | 0.024 | 0.071 | 0.130 | % | ≤ 0.3 | R1, extracted |
+| Random full-scale error, 3 sigma | 16 mismatch samples, IOUT = 1.2 V, tt | | 1.50 | | % | ≤ 1 (project, stretch, missed) | R15, extracted |
+| Full-scale change over the pin window | code 255, IOUT 0.7 V to VDD − 0.2 V | 0.0000050 | 0.0000052 | 0.0000083 | LSB | ≤ 0.1 (stretch 0.02) | R1, extracted |
+| Output resistance | slope of the same sweep | 139 | 226 | 262 | GOhm | | R1, extracted |
+| Current at code 1 | IOUT at the bench load | 1.0005 | 1.0005 | 1.0034 | uA | | R3, extracted |
+| Current at code 0 | IOUT at 0.7 V and at VDD − 0.2 V, worst | 0.0015 | 0.0016 | 0.110 | nA | | R16, extracted |
+| INL, 3 sigma | worst over the pin window | 0.171 | 0.210 | 0.243 | LSB | ≤ 0.5 | R15, model |
+| DNL, 3 sigma | worst over the pin window | 0.125 | 0.153 | 0.177 | LSB | | R15, model |
+| Model against transistors | every sixteenth code and 255, IOUT = 1.2 V | 0.0002 | 0.0002 | 0.0042 | LSB | ≤ 0.1 | R15, model against extracted |
 | IREF pin voltage | code 255, IOUT = 1.2 V | 0.522 | 0.594 | 0.651 | V | | R1, extracted |
 | Reference return resistance | worst reference source to the VSSC port, per ampere of reference current | | | 1.18 | Ohm | ≤ 2 (project row) | R11, drawn geometry |
 
-The full-scale change and the output resistance come from the sweep vectors that the fullscale bench writes, solved at the deck's own DC tolerances. The points scatter by up to about 2 pA about a smooth curve. The sign-off row takes the change from the same vectors in double precision, and the bench also prints its own resolution, about 0.65 pA (0.0000007 LSB) at tt, found from a second sweep ten times tighter. The output resistance is the least-squares slope over the window. At ff_hot the current rises by 86 pA in the last 0.15 V below VDD − 0.2 V, where about 1.3 V lies across the cascode at 125 C. Up to 1.5 V the slope there gives 53 GOhm.
+The full-scale change and the output resistance come from the sweep vectors that the fullscale bench writes, solved at the deck's own DC tolerances. The sign-off row takes the change from the same vectors in double precision, and the bench also prints its own resolution, about 0.1 pA (0.0000001 LSB) at tt, found from a second sweep ten times tighter. The output resistance is the least-squares slope over the window. Since the pin's pass gate became a single NMOS with its gate at VDD, it cascodes the output once more, and the current moves by at most 8.3 pA over the window (ff_hot), where it moved 105 pA with the transmission gate.
 
-The code-1 and code-0 currents are the dac bench's DC operating points with the register lines driven directly. Code 1 sits 0.5 to 3.8 nA above 1 uA.
+The code-1 current is the dac bench's DC operating point with the register lines driven directly, and it sits 0.5 to 3.4 nA above 1 uA. The code-0 current is the sleep bench's, awake at code 0 (see Power-down).
 
 A capacitance-only extraction sees no resistance in the reference's source wiring, where every ohm shared by the eight reference sources lifts full scale by 0.012 to 0.015 %. The layout script therefore computes that resistance from the drawn straps at the kit's highest metal and via resistance at 125 C, so the one figure covers every corner.
 
@@ -91,15 +91,15 @@ A capacitance-only extraction sees no resistance in the reference's source wirin
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|---|
-| Settling, 127 to 128 | from the clock edge to within 0.5 LSB | 4.4 | 6.1 | 11.1 | ns | ≤ 400 | R2, extracted |
-| Settling of the large steps, worst | to within 0.5 LSB of the new code's DC current | 138 | 173 | 554 | ns | | R3, extracted |
-| Settling of the large steps, worst | to within 0.1 LSB | 910 | 948 | not within at 950 ns | ns | | R3, extracted |
-| Code sequence against code × IREF/8 | dac sequence, each code read 50 ns before the next edge | 0.21 | 0.21 | 0.42 | LSB | ≤ 1 | R3, extracted |
-| Code sequence against each code's DC current | same samples | 0.09 | 0.13 | 0.30 | LSB | ≤ 0.5 (project row) | R3, extracted |
+| Settling, 127 to 128 | from the clock edge to within 0.5 LSB | 4.1 | 5.8 | 11.4 | ns | ≤ 400 | R2, extracted |
+| Settling of the large steps, worst | to within 0.5 LSB of the new code's DC current | 131 | 131 | 642 | ns | | R3, extracted |
+| Settling of the large steps, worst | to within 0.1 LSB | 748 | 748 | not within at 950 ns | ns | | R3, extracted |
+| Code sequence against code × IREF/8 | dac sequence, each code read 50 ns before the next edge | 0.24 | 0.24 | 0.42 | LSB | ≤ 1 | R3, extracted |
+| Code sequence against each code's DC current | same samples | 0.09 | 0.10 | 0.28 | LSB | ≤ 0.5 (project row) | R3, extracted |
 | Peak current sourced out of IOUT | steps into and out of code 0 | 2.5 | 2.8 | 8.3 | uA | | R8, extracted |
 | Peak current sunk, leaving code 0 | 0 to 255 | 321 | 468 | 529 | uA | | R8, extracted |
 | Glitch charge, 0 to 255 | | 2.25 | 2.25 | 2.36 | pC | | R8, extracted |
-| SFDR | 9.949 kHz full-scale sine at 1 MS/s into the bench load | 68.8 | 68.8 | 68.8 | dBc | ≥ 65 (stretch) | R14, model |
+| SFDR | 9.949 kHz full-scale sine at 1 MS/s into the bench load | 68.8 | 68.8 | 68.8 | dBc | ≥ 65 (stretch) | R15, model |
 | Power-up time, IREF 25 us before VDD | from VDD at 1.7 V to full scale within 0.5 LSB | 2.5 | 2.9 | 3.5 | us | | R13, extracted |
 | Power-up time, IREF with VDD | same | 3.8 | 4.8 | 4.8 | us | | R7, extracted |
 | Power-up time, IREF 6 us late | same | 10.4 | 10.8 | 11.1 | us | | R7, extracted |
@@ -108,11 +108,11 @@ The large steps are the nine steps of the dac sequence from or to a low code: 0 
 
 | Corner | Worst to 0.5 LSB | Worst to 0.1 LSB |
 |---|---|---|
-| tt | 15 to 255, 173 ns | 15 to 255, 948 ns |
-| ss_cold | 15 to 255, 138 ns | 0 to 255, 910 ns |
-| ff_hot | 1 to 255, 554 ns | 1 to 255 (twice), 15 to 255, 1 to 128 and 2 to 192 are still outside 0.1 LSB at their sample |
+| tt | 0 to 255, 131 ns | 2 to 192, 748 ns |
+| ss_cold | 1 to 255, 241 ns | 1 to 255, 892 ns |
+| ff_hot | 1 to 255, 642 ns | 1 to 255 (twice), 1 to 128 and 2 to 192 are still outside 0.1 LSB at their sample |
 
-Every large step is within 0.5 LSB of its DC current at its sample at every corner. The steps up from code 1 are slowest at ff_hot, because the units' channel charge disturbs the gate line VGU and the reference takes about a microsecond to restore it. The two steps from 1 to 255 end 0.21 and 0.24 LSB high there. The worst sample of the sequence against its DC current is another one, 128 to 255 at ff_hot, which reads 0.30 LSB low. The glitch figures of code 0 are those of the exits bench. The peak sourced current lasts about a nanosecond and comes from the charge of the transmission gate's own devices, and the peak sunk on leaving code 0 is the pin's charge filling the cascode's drain for a fraction of a nanosecond.
+Every large step is within 0.5 LSB of its DC current at its sample at every corner. The steps up from code 1 are slowest at ff_hot, because the units' channel charge disturbs the gate line VGU and the reference takes about a microsecond to restore it. The two steps from 1 to 255 end 0.25 and 0.28 LSB high there, which is also the worst sample of the sequence against its DC current. The glitch figures of code 0 are those of the exits bench. The peak sourced current lasts about a nanosecond and comes from the charge of the pass gate, and the peak sunk on leaving code 0 is the pin's charge filling the cascode's drain for a fraction of a nanosecond.
 
 The glitch charge includes about 2 ns of the old code's current before the switches move, so it reads about 0.5 pC even for a clean step out of 255.
 
@@ -120,11 +120,11 @@ The glitch charge includes about 2 ns of the old code's current before the switc
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|---|
-| Phase margin, codes 16 and 255 | IOUT at 0.7 V and at VDD − 0.2 V, worst of the four | 79.2 | 91.4 | 105.0 | deg | ≥ 55 | R4, extracted |
-| Phase margin, code 1 | both pin ends, worst of the two | 62.7 | 71.6 | 85.2 | deg | ≥ 55 (project row) | R4, extracted |
+| Phase margin, codes 16 and 255 | IOUT at 0.7 V and at VDD − 0.2 V, worst of the four | 79.2 | 91.4 | 103.0 | deg | ≥ 55 | R4, extracted |
+| Phase margin, code 1 | both pin ends, worst of the two | 62.1 | 71.0 | 84.6 | deg | ≥ 55 (project row) | R4, extracted |
 | Phase margin of the core alone, codes 16 and 255 | both pin ends, worst of the four | 80.8 | 92.6 | 106.0 | deg | ≥ 55 (project row) | R11, extracted |
 | Unity-gain frequency | codes 1, 16 and 255, both pin ends | 3.5 | 4.4 to 5.2 | 6.3 | MHz | | R4, extracted |
-| Low-frequency loop gain | codes 1, 16 and 255, both pin ends | 85.4 | 88.9 to 89.6 | 90.4 | dB | | R4, extracted |
+| Low-frequency loop gain | codes 1, 16 and 255, both pin ends | 85.5 | 88.9 to 89.6 | 90.4 | dB | | R4, extracted |
 
 The loop gain is taken at the cascode gate by Tian's two injections, with the bench load returned so that the pin sits at the end of its window. The core's own row runs the extracted core without the array, which a bench sink from SUM stands in for, and holds the cascode's drain with a source. The least margin is at code 1 at ff_hot, where the summing node's pole is lowest.
 
@@ -209,7 +209,7 @@ The curves are drawn by `doc/plots.py` (`make plots`), which starts its own runs
 
 ![INL and DNL](linearity.png)
 
-*INL and DNL against code at the pin condition that sets each worst figure, with the 3 sigma envelope of unit mismatch. Run R14, model. The steps at multiples of 16 codes are where a segment takes over from the bits, whose units sit in another row behind narrower switches.*
+*INL and DNL against code at the pin condition that sets each worst figure, with the 3 sigma envelope of unit mismatch. Run R14, model, on an earlier commit whose array, unit cell and core are the ones used now. The steps at multiples of 16 codes are where a segment takes over from the bits, whose units sit in another row behind narrower switches.*
 
 ## Application notes
 
@@ -243,7 +243,7 @@ In the power-up bench VDD ramps from 0 in 2 us, RST_N is released 1 us into the 
 
 ### Untrimmed accuracy and the production trim
 
-The systematic full-scale error is 0.025 to 0.130 % (R1), well inside the specification's 0.3 %. It follows the offset of the unit drains above the reference drains, which is 7.1 mV at tt, 14.4 mV at ss_cold and −1.2 mV at ff_hot in R1, because the replica path does not hold the two exactly equal. The random part comes from mismatch between the eight reference devices and the 255 units. Its 3 sigma figure will come from a stretch row on mismatch samples, which is not in this tree and has not been run. To this the integrator adds the tolerance of IREF itself.
+The systematic full-scale error is 0.024 to 0.130 % (R1), well inside the specification's 0.3 %. It follows the offset of the unit drains above the reference drains, which is 7.1 mV at tt, 14.4 mV at ss_cold and −1.2 mV at ff_hot in R1, because the replica path does not hold the two exactly equal. The random part comes from mismatch between the eight reference devices and the 255 units. Its 3 sigma figure over 16 mismatch samples at tt is 1.50 % (R15). To this the integrator adds the tolerance of IREF itself.
 
 A production trim of full scale will follow. It corrects gain only, so it must span the systematic error, the 3 sigma random error and IREF's tolerance together, and its step must be finer than the accuracy that it aims for. For example, to hold full scale within 0.1 LSB (0.04 %) the step must be at most about 0.08 % of full scale. The trim cannot improve INL or DNL, which come from the spread of the units and stay as the model gives them.
 
@@ -268,6 +268,6 @@ The simulations used the main sign-off configuration, except R11, which uses the
 | R13 | `signoff sim signoff/shirova.toml powerup --at iref_lead=25e-6`, three corners, one run each | extracted core, logic in Icarus |
 | R14 | `signoff sim signoff/shirova.toml model`, three corners (`make plots-linearity`) | model built on the unit cell and the extracted core, against the extracted core in the schematic array |
 | R16 | `signoff sim signoff/shirova.toml sleep powerdown unpowered ready powerup`, three corners | extracted core; the powerdown and powerup benches with the logic in Icarus; ready on the power cell alone |
-| R15 | `signoff run signoff/shirova.toml` in `.ci/run` on a fresh clone at commit 20c3c91, row fs_error_spread (bench fullscale_spread, 16 samples at tt) | extracted core in the schematic array, every device's mismatch drawn |
+| R15 | `signoff run signoff/shirova.toml` in `.ci/run` on a fresh clone at commit e425b13: the model bench at three corners, and row fs_error_spread (bench fullscale_spread, 16 samples at tt) | model on the extracted core; the spread on the extracted core in the schematic array, every device's mismatch drawn |
 
-The model and its bench are described in the *Shirova model* document. The stretch row for the random full-scale error, over 16 mismatch samples at tt, reads 1.38 % at three sigma about the mean against its aim of 1 % (*Records outside CI*, section "Random full-scale error").
+The model and its bench are described in the *Shirova model* document. The stretch row for the random full-scale error, over 16 mismatch samples at tt, reads 1.50 % at three sigma about the mean against its aim of 1 % in R15, and read 1.38 % in the previous CI run, whose fixed seeds drew on fewer devices (*Records outside CI*, section "Random full-scale error").
