@@ -46,48 +46,57 @@ the way in `doc/failures.md`.
 
 ## Results
 
-Every figure below is from `.ci/run` on a fresh clone of this repository (tests, then
-`signoff run` on both configurations), which ended in SIGNOFF PASS for `signoff/shirova.toml`
-and for `signoff/shirova_core.toml` and took 13 min 12 s on 8 cores. The main configuration
-simulates the drawn core as extracted (capacitance only) inside the schematic array, park cell,
-dump follower and drivers, so every analog row below is an extracted-core figure, although
-signoff's row lines say "on the schematic" because the other cells are schematics. The corners
-are tt (1.8 V, 27 C), ss_cold (1.7 V, −40 C, passives high) and ff_hot (1.9 V, 125 C, passives
-low), and the worst one is named.
+Every figure below is from `.ci/run` on a fresh clone of commit e425b13 beside a copy of the
+shared documents, with an empty HOME (tests, then `signoff run` on both configurations). It ended
+in SIGNOFF PASS for `signoff/shirova.toml` and for `signoff/shirova_core.toml`, ran 346 tests, and
+took 14 min 28 s on 8 cores, two of which were running `make records` at the same time. The main
+configuration simulates the drawn core as extracted (capacitance only) inside the schematic array,
+power cell, park cell, dump follower and drivers, so every analog row below is an extracted-core
+figure, although signoff's row lines say "on the schematic" because the other cells are
+schematics. The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, −40 C, passives high) and ff_hot
+(1.9 V, 125 C, passives low), and the worst one is named.
 
 | Row | Limit | Result | Corner |
 |---|---|---|---|
-| Full-scale change over the pin window | ≤ 0.1 LSB (stretch 0.02) | 0.00011 LSB | ff_hot |
+| Full-scale change over the pin window | ≤ 0.1 LSB (stretch 0.02) | 0.0000083 LSB | ff_hot |
 | Systematic full-scale error at 1.2 V | ≤ 0.3 % | 0.130 % | ss_cold |
-| Random full-scale error at 3 sigma, 16 mismatch samples (stretch project row) | ≤ 1 % | 1.38 %, missed | tt |
+| Random full-scale error at 3 sigma, 16 mismatch samples (stretch project row) | ≤ 1 % | 1.50 %, missed | tt |
 | Unit mismatch, sigma(I)/I of 64 unit cells (project row) | ≤ 1.2 % | 0.92 % | ss_cold |
 | INL at 3 sigma over the pin window (model) | ≤ 0.5 LSB | 0.24 LSB | ss_cold |
-| Model against the transistors, every sixteenth code and 255 | ≤ 0.1 LSB | 0.0036 LSB | ff_hot |
+| Model against the transistors, every sixteenth code and 255 | ≤ 0.1 LSB | 0.0042 LSB | ff_hot |
 | SFDR of a 9.949 kHz full-scale sine at 1 MS/s (model, stretch row) | ≥ 65 dBc | 68.8 dBc | ss_cold |
-| 127 to 128 settling | ≤ 400 ns | 11.1 ns | ff_hot |
+| 127 to 128 settling | ≤ 400 ns | 11.4 ns | ff_hot |
 | Phase margin, codes 16 and 255, both pin ends | ≥ 55 deg | 79.2 deg | ff_hot |
-| Phase margin at code 1 (project row) | ≥ 55 deg | 62.7 deg | ff_hot |
+| Phase margin at code 1 (project row) | ≥ 55 deg | 62.1 deg | ff_hot |
 | Output noise at 10 kHz, full scale | ≤ 150 pA/rtHz | 110 pA/rtHz | tt |
-| Supply current at code 255 | ≤ 150 uA | 57.0 uA | tt |
+| Supply current at code 255 | ≤ 150 uA | 57.5 uA | tt |
 | Whole circuit, code sequence against code × IREF/8 | ≤ 1 LSB | 0.42 LSB | ss_cold |
-| Same samples against their own DC current (project row) | ≤ 0.5 LSB | 0.30 LSB | ff_hot |
-| Same, ff at 1.7 V and 125 C (project row, a crossing) | ≤ 0.5 LSB | 0.32 LSB | ff_hot at 1.7 V |
-| Same, ss at 1.7 V and 125 C (project row, a crossing) | ≤ 0.5 LSB | 0.25 LSB | ss_cold at 125 C |
+| Same samples against their own DC current (project row) | ≤ 0.5 LSB | 0.28 LSB | ff_hot |
+| Same, ff at 1.7 V and 125 C (project row, a crossing) | ≤ 0.5 LSB | 0.40 LSB | ff_hot at 1.7 V |
+| Same, ss at 1.7 V and 125 C (project row, a crossing) | ≤ 0.5 LSB | 0.34 LSB | ss_cold at 125 C |
+| Analog supply current with EN low, CLK stopped (project rows) | ≤ 0.1 uA, ≤ 2 uA at ff_hot | 0.0071 uA, 0.61 uA | tt, ff_hot |
+| IOUT leakage with EN low, pin at 0.7 V and VDD − 0.2 V (project rows) | ≤ 1 nA, ≤ 50 nA at ff_hot | 0.0032 nA, 0.11 nA | tt, ff_hot |
+| Wake-up, EN high to full scale within 0.5 LSB (project row) | ≤ 20 us | 11.3 us | ss_cold |
+| Current sourced out of IOUT entering power-down from 255 (project row) | ≤ 10 uA | 3.0 uA | ff_hot |
+| IOUT current with VDD at 0 V, pin at 0.7, 1.2 and 1.9 V (project row) | ≤ 1 uA | 0.00029 uA | ff_hot |
+| Peak pin current over a supply ramp, IREF 25 us first, 100 ns average (project row) | ≤ 265 uA | 257.9 uA | ss_cold |
+| Supply detector: READY rises once on a slow ramp; its threshold (project rows) | 1; ≤ 1.6 V | 1; 1.45 V | every corner; ss_cold |
 | Logic testbench mismatches, codes compared, unknowns after reset | 0, 256, 0 | 0, 256, 0 | Icarus |
-| Routed logic: violations, antenna, setup and hold slack | 0, 0, ≥ 0, ≥ 0 | 0, 0, 496 ns, 0.22 ns | slow and fast Liberty |
+| Routed logic: violations, antenna, setup and hold slack | 0, 0, ≥ 0, ≥ 0 | 0, 0, 497 ns, 0.19 ns | slow and fast Liberty |
 | Drawn core alone: phase margin with a bench current into SUM | ≥ 55 deg | 80.8 deg | ff_hot |
 | Drawn core alone: reference source strap and VSSC line | ≤ 2 Ohm | 1.18 Ohm | geometry |
 
-The three planted faults (thermometer off by one, the second Miller MIM unit left out, the array's
-units drawn 1 % narrow) were each caught, and so was the drawn core's reference source strapped
-to VSS, by LVS. The code sequence includes steps from codes 1, 2 and 15 up to 128, 192 and 255,
-which the large-step boost in the core settles (`doc/records.md`). The crossings, the code-0
-glitches and power-up are run outside CI by `make records` and are in `doc/records.md`. The
-datasheet is `doc/datasheet.md`, and the model is described in `doc/model.md`.
+The four planted faults (thermometer off by one, the second Miller MIM unit left out, the array's
+units drawn 1 % narrow, the PMOS half of the pin's gate put back) were each caught, and so was the
+drawn core's reference source strapped to VSS, by LVS. The code sequence includes steps from codes
+1, 2 and 15 up to 128, 192 and 255, which the large-step boost in the core settles. The crossings,
+the code-0 glitches, power-up with IREF with and after VDD, and the power-down benches at the
+crossings are run outside CI by `make records` and are in `doc/records.md`. The datasheet is
+`doc/datasheet.md`, and the model is described in `doc/model.md`.
 
-`signoff run signoff/shirova.toml --release`, run on the clone of the previous CI run (the same
-circuits, before the two crossing rows were added), ended in SIGNOFF PASS (10 min 32 s). The stretch row for the random full-scale error is missed and is listed with
-its figure in `signoff/pending`, together with anything else that is not met.
+The release run, `signoff run signoff/shirova.toml --release`, was not repeated for this design;
+the stretch row for the random full-scale error is missed, and it is listed with its figure in
+`signoff/pending`, together with anything else that is not met.
 
 ## Getting started
 
@@ -126,7 +135,7 @@ at a time, and `make plots-linearity` draws INL and DNL from the model bench.
 
 | Folder | Contents |
 |---|---|
-| `cells/` | xschem schematics of the four analog leaf cells, and the array's generator |
+| `cells/` | xschem schematics of the analog leaf cells (core, power cell, park cell, array and its unit, driver, dump follower), and the array's generator |
 | `layout/` | the script that draws the core in Magic, and the one that renders its picture |
 | `model/` | the Python model of the converter, built and judged by the model bench |
 | `spice/` | hand-written levels above the cells: `shirova_analog` and the top `shirova` with the logic |
@@ -134,3 +143,4 @@ at a time, and `make plots-linearity` draws INL and DNL from the model bench.
 | `benches/` | ngspice decks, their stimulus generators and the measurements that read their output |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | tests of the measurements and the logic bench, planted faults in `tests/faults/` |
+| `requirements.txt` | every package that `make deps` and `.ci/run` install |
