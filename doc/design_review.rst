@@ -20,7 +20,7 @@ row at the end, with the case that forced it.
        and N2 must slew about 1 V back, 1 to 20 us against a 1 us update period.
      - serious
      - At code 0 a 32 uA keep-alive is sunk from SUM and the cascode's drain takes it from VDD
-       while a transmission gate isolates IOUT, so the loop stays at its operating point and the
+       while a pass gate isolates IOUT (one NMOS since RV10), so the loop stays at its operating point and the
        first code after 0 is a small step.
      - dac bench (exits 0 to 255, 1, 16, 128 and 64) at every corner, rows ``function`` and
        ``function_typical``. The exits bench (0 to 1, 16, 128 and 255) at the three corners and
@@ -174,6 +174,7 @@ sequence were looked at. RV1 and RV4 were confirmed by simulation before they we
      - The park cell makes break-before-make enables from ZERO with a delay inverter, a NAND and
        a NOR, drives the transmission gate's gates through slew-limited devices, and its PMOS is
        16 um instead of 40 um. At most 11 uA is sourced, and the exit spike is 200 to 520 uA.
+       Since RV10 the gate is one NMOS of 10 um, and entering code 0 sources at most 2 uA.
      - exits bench, which prints the peak sourced current and the glitch charge of every step
        into and out of code 0, before and after at the three corners in ``doc/records.md``;
        ``tests/test_glitch_and_settling.py``.

@@ -117,6 +117,32 @@ junction of the park cell's PMOS pass device into its well at VDD. The pass devi
 with its gate at VDD, and the unpowered bench reads 3 pA or less at tt and ss_cold and 0.3 nA at
 ff_hot over the pin's 0.7 to 1.9 V.
 
+## The NMOS-only pin gate sourced current on entering code 0
+
+With TP removed and TN still 40 um wide, entering code 0 sourced 11.3 uA at tt. PASSB's 30 ps edge
+coupled through NP1 onto NGATE, which rose 17 mV above VDD, and TN's gate-drain capacitance carried
+that into the pin, where TP's opposite charge used to cancel it. A slower gate drive (NP2 at
+L = 1) did not help: TN then conducted only 2.5 ns after the array had started drawing the new
+code's current from the cascode's drain, which fell to 0.3 V, and 0 to 255 reached 551 uA and
+2.93 pC. A faster drive sourced 19 uA instead, because the sourced peak scales with TN's width
+times the gate's slope. TN is now 10 um with NP2 at L = 0.8, XP weakened to L = 0.5 and NP1 at
+minimum width; entering code 0 sources at most 2 uA. TN at 4 um starved the cascode instead: with
+the pin at 0.7 V at ss_cold its drain sat level with SUM and fs_change read 0.35 LSB. At 10 um
+the cascode keeps 78 mV.
+
+What was not recovered: without TP's upward kick through the cascode's gate-drain capacitance,
+the cascode's drain dips on leaving code 0, VCAS and SUM dip with it, and the 0 to 255 glitch at
+ff_hot grew from 2.31 to 2.42 pC. The dac crossing at ff, 1.7 V, 125 C went from 0.32 to 0.40 LSB
+against its 0.5 LSB row, on the two steps from 1 to 255; TN's width does not change it.
+
+## The unpowered bench fell back on transients
+
+At the fullscale bench's tolerances every operating point of the unpowered pin failed, and ngspice
+quietly took the end of a transient instead, about 3 % off (4.38 against 4.53 mA at tt with the
+old cell). Nodes held only by leakage do not settle to vntol = 1e-10. The bench now runs at
+reltol 1e-6 and vntol 1e-7 with the transient fallback switched off, so a failed point voids the
+run.
+
 ## The drivers leaked 6 uA in power-down at ff_hot
 
 The first power-down run drew 7.3 uA from VDD at ff_hot against 2 uA. Splitting VDD by cell gave
