@@ -96,13 +96,13 @@ A capacitance-only extraction sees no resistance in the reference's source wirin
 | Settling of the large steps, worst | to within 0.1 LSB | 748 | 748 | not within at 950 ns | ns | | R3, extracted |
 | Code sequence against code × IREF/8 | dac sequence, each code read 50 ns before the next edge | 0.24 | 0.24 | 0.42 | LSB | ≤ 1 | R3, extracted |
 | Code sequence against each code's DC current | same samples | 0.09 | 0.10 | 0.28 | LSB | ≤ 0.5 (project row) | R3, extracted |
-| Peak current sourced out of IOUT | steps into and out of code 0 | 2.5 | 2.8 | 8.3 | uA | | R8, extracted |
-| Peak current sunk, leaving code 0 | 0 to 255 | 321 | 468 | 529 | uA | | R8, extracted |
-| Glitch charge, 0 to 255 | | 2.25 | 2.25 | 2.36 | pC | | R8, extracted |
+| Peak current sourced out of IOUT | steps into and out of code 0 | 2.67 | 3.42 | 4.33 | uA | | R8, extracted |
+| Peak current sunk, leaving code 0 | 0 to 255 | 319 | 319 | 500 | uA | | R8, extracted |
+| Glitch charge, 0 to 255 | | 2.11 | 2.11 | 2.42 | pC | | R8, extracted |
 | SFDR | 9.949 kHz full-scale sine at 1 MS/s into the bench load | 68.8 | 68.8 | 68.8 | dBc | ≥ 65 (stretch) | R15, model |
-| Power-up time, IREF 25 us before VDD | from VDD at 1.7 V to full scale within 0.5 LSB | 2.5 | 2.9 | 3.5 | us | | R13, extracted |
-| Power-up time, IREF with VDD | same | 3.8 | 4.8 | 4.8 | us | | R7, extracted |
-| Power-up time, IREF 6 us late | same | 10.4 | 10.8 | 11.1 | us | | R7, extracted |
+| Power-up time, IREF 25 us before VDD | from VDD at 1.7 V to full scale within 0.5 LSB | 9.72 | 9.72 | 10.61 | us | | R7, extracted |
+| Power-up time, IREF with VDD | same | 9.72 | 9.72 | 10.61 | us | | R7, extracted |
+| Power-up time, IREF 6 us late | same | 9.74 | 9.74 | 10.70 | us | | R7, extracted |
 
 The large steps are the nine steps of the dac sequence from or to a low code: 0 to 255, 255 to 0, 1 to 255 twice, 255 to 1 twice, 15 to 255, 1 to 128 and 2 to 192. Each is timed from its clock edge to its last entry into the band, and the worst step at each corner is given.
 
@@ -239,7 +239,7 @@ EN low powers the IP down at once, without a clock edge. The register clears to 
 
 VDD and IREF may come up in either order, and EN may be tied to VDD. The power cell's supply detector holds READY low until VDD has passed 1.10 to 1.45 V for 1.4 to 2.1 us, and the register holds code 0 with SLEEP high until then. With VDD at 0 V the pin carries at most 0.29 nA anywhere up to 1.9 V (R16), because the only device on it is the pass gate's NMOS, whose drain sits in the substrate.
 
-In the power-up bench VDD ramps from 0 in 2 us, RST_N is released 1 us into the ramp, CLK runs from 1.5 us into the ramp and code 255 waits. With IREF applied 25 us before VDD, the pin never sinks more than 257.9 uA averaged over 100 ns, and full scale is within 0.5 LSB 9.7 to 10.6 us after VDD reaches 1.7 V (R16). The figures with IREF applied with VDD and 6 us after it are in *Records outside CI*, section "Power-up". The whole-circuit benches release RST_N at 4 us and load their first code at 14.5 us, 12.5 us after the ramp ends.
+In the power-up bench VDD ramps from 0 in 2 us, RST_N is released 1 us into the ramp, CLK runs from 1.5 us into the ramp and code 255 waits. With IREF applied 25 us before VDD, the pin never sinks more than 257.9 uA averaged over 100 ns, and full scale is within 0.5 LSB 9.7 to 10.6 us after VDD reaches 1.7 V (R16). With IREF applied with VDD or 6 us after the ramp began, the peak is at most 256.9 uA and full scale is within 0.5 LSB 9.7 to 10.7 us after VDD reaches 1.7 V (R7). The whole-circuit benches release RST_N at 4 us and load their first code at 14.5 us, 12.5 us after the ramp ends.
 
 ### Untrimmed accuracy and the production trim
 
@@ -249,7 +249,7 @@ A production trim of full scale will follow. It corrects gain only, so it must s
 
 ## Runs
 
-The simulations used the main sign-off configuration, except R11, which uses the core's own, with one ngspice thread a run and two runs at a time. R1 to R5 are the runs of `make plots` on commit ed09702, and R6 and R7 were run on commit 9834fd0, an earlier design without the power cell. R9 was run on commit ed09702. R11 was run on commit b451b8b (the core, unchanged since), R12 on commit ed09702, and R13 on commit 87ed928, whose power-up bench feeds IREF from a supply of its own and starts VDD `iref_lead` later. R14 was run on commit 5a872db. R10 ran the flow (`python3 flow/run.py`) on commit 6a8c26f, the register with EN, its sleep line and the wake count, and its supply and leakage currents are the report's total and leakage power over the Liberty corner's supply. R16 was run on commit ed09702. In the table, "three corners" stands for `--corner tt,ss_cold,ff_hot`.
+The simulations used the main sign-off configuration, except R11, which uses the core's own, with one ngspice thread a run and two runs at a time. R1 to R5 are the runs of `make plots` on commit ed09702, R7 and R8 those of `make records` on the same commit, and R6 was run on commit 9834fd0, an earlier design without the power cell. R9 was run on commit ed09702. R11 was run on commit b451b8b (the core, unchanged since) and R12 on commit ed09702. R14 was run on commit 5a872db. R10 ran the flow (`python3 flow/run.py`) on commit 6a8c26f, the register with EN, its sleep line and the wake count, and its supply and leakage currents are the report's total and leakage power over the Liberty corner's supply. R16 was run on commit ed09702. In the table, "three corners" stands for `--corner tt,ss_cold,ff_hot`.
 
 | Run | Command | Simulated |
 |---|---|---|
@@ -259,13 +259,12 @@ The simulations used the main sign-off configuration, except R11, which uses the
 | R4 | `signoff sim signoff/shirova.toml loop --at code=1,16,255 --at pin_high=0,1`, three corners (`make plots`) | extracted core |
 | R5 | `signoff sim signoff/shirova.toml noise`, three corners (`make plots`) | extracted core |
 | R6 | `signoff sim signoff/shirova.toml noise --corner tt --schematic` | schematic core |
-| R7 | `signoff sim signoff/shirova.toml powerup --at iref_on=0,6e-6`, three corners | extracted core, logic in Icarus |
-| R8 | the exits bench in *Records outside CI*, section "With the extracted core and its large-step boost" | extracted core, logic in Icarus |
+| R7 | the powerup bench with `--at iref_lead=25e-6`, `0` and `-6e-6` at three corners, in *Records outside CI*, section "Power-down, the NMOS pass gate and the supply detector" | extracted core, logic in Icarus |
+| R8 | the exits bench at three corners in *Records outside CI*, section "Power-down, the NMOS pass gate and the supply detector" | extracted core, logic in Icarus |
 | R9 | `signoff sim signoff/shirova.toml supply`, three corners | extracted core, logic in Icarus |
 | R10 | `make flow`, the kit's stock OpenROAD flow at its slow and fast Liberty corners | routed logic |
 | R11 | `signoff sim signoff/shirova_core.toml core_loop straps`, three corners | extracted core alone, and the drawn straps |
 | R12 | `signoff sim signoff/shirova.toml logic` | register and decoder in Icarus |
-| R13 | `signoff sim signoff/shirova.toml powerup --at iref_lead=25e-6`, three corners, one run each | extracted core, logic in Icarus |
 | R14 | `signoff sim signoff/shirova.toml model`, three corners (`make plots-linearity`) | model built on the unit cell and the extracted core, against the extracted core in the schematic array |
 | R16 | `signoff sim signoff/shirova.toml sleep powerdown unpowered ready powerup`, three corners | extracted core; the powerdown and powerup benches with the logic in Icarus; ready on the power cell alone |
 | R15 | `signoff run signoff/shirova.toml` in `.ci/run` on a fresh clone at commit e425b13: the model bench at three corners, and row fs_error_spread (bench fullscale_spread, 16 samples at tt) | model on the extracted core; the spread on the extracted core in the schematic array, every device's mismatch drawn |

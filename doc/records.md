@@ -1,6 +1,6 @@
 # Records outside CI
 
-These are runs of `signoff sim` that CI does not make. Each is named by its command line and the commit that it ran on, so it can be repeated. Up to the last section the core is its schematic, and in the last section it is the extracted drawn core with the large-step boost.
+These are runs of `signoff sim` that CI does not make. Each is named by its command line and the commit that it ran on, so it can be repeated. Up to the section on the large-step boost the core is its schematic, and from there on it is the extracted drawn core. The last section is the design with the power cell and the NMOS pass gate, as it is now.
 
 ## Glitches into and out of code 0
 
@@ -131,6 +131,8 @@ The leak adds 9.000e-04 LSB, or 0.900 nA, and the output resistance falls to tha
 
 ## Power-up with IREF first
 
+This section is the design before the power cell. The last section gives the power-up of the design as it is now.
+
 The earlier power-up bench applied IREF as the VDD ramp began, through a source whose compliance ended at VDD. Its pin stayed near 10 mV while VGU's gate capacitance charged, so IREF was fully on once VDD passed about 0.085 V, and IREF "before" VDD was in effect IREF with VDD. At tt, on the schematic core before the core was drawn, feeding that IREF from a supply of its own changed the settling only from 6.02 to 6.00 us. The crossing figures above come from that bench. IREF now has a supply of its own, up within 50 ns, and the VDD ramp starts `iref_lead` later (25 us unless set; a negative lead applies IREF after the ramp began). In 25 us IREF charges VGU until its pin reaches the top of its compliance while VDD is still at 0 V.
 
 Runs: `signoff sim signoff/shirova.toml powerup --corner CORNER --at iref_lead=LEAD --samples 0 -j 1` at commit 87ed928 (extracted core), with LEAD 25e-6 and -6e-6. The power-up time runs from VDD reaching 1.7 V until full scale stays within 0.5 LSB.
@@ -238,3 +240,61 @@ Two of the hot crossings are now project rows of `signoff/shirova.toml` that CI 
 (ss_cold at 125 C, 0.25 LSB), from `signoff sim signoff/shirova.toml dac -j 5` on the commit that
 adds them. The third, ff at 1.9 V and 125 C with the passives high, stays here, because `--at`
 cannot move the passives.
+
+## Power-down, the NMOS pass gate and the supply detector
+
+The design now has the power cell (supply detector and power-down clamps), the register's EN input with its eight-edge wake count, the pin's NMOS-only pass gate, and drivers whose pull-ups are 0.25 um long. Every run below is one of `make records` at commit ed09702, whose log, with every figure that each run printed, is `doc/records_log.md`. The crossings come from `records/crossings.toml`; the power-up and exits runs at tt, ss_cold and ff_hot from `signoff/shirova.toml`. Every run measured. Two crossing runs of the sleep bench report the row `pd_supply` as missed, because the crossing configuration holds every row at every crossing and that row carries the 0.1 uA limit of the typical corner: at ff, 125 C they read 0.44 uA (1.7 V) and 0.61 uA (1.9 V), against the 2 uA that the row `pd_supply_hot` sets at 125 C.
+
+Each block's shortest bench at the crossings (the dac column also gives the configuration's own crossing rows at 125 C and at 1.7 V; the power-up peak is the pin current averaged over 100 ns):
+
+| Crossing | fs_change (LSB) | fs_error (%) | PM 16, 255 (deg) | PM code 1 (deg) | 127 to 128 (ns) | dac vs DC (LSB) | wake-up (us) | sourced entering power-down (uA) | EN low: supply (uA), pin (nA) | VDD at 0: pin (pA) | detector threshold (V), edges | power-up peak, IREF 25 us first / with VDD / 6 us late (uA) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_hot | 4.2e-06 | 0.081 | 92.6 | 72.1 | 7.1 | 0.34, 0.34 (temp 125), 0.34 (vdd 1.7) | 11.3 | 1.14 | 0.0583, 0.11 | 337 | 1.08, 1 | 255.9 / 255.9 / 255.7 |
+| ff_hot_low_supply | 5.3e-06 | 0.042 | 79.7 | 60.6 | 6.9 | 0.40, 0.40 (temp 125), 0.40 (vdd 1.7) | 10.3 | 2.17 | 0.441, 0.11 | 288 | 1.10, 1 | 255.8 / 255.8 / 255.1 |
+| ss_cold_high_supply | 6.2e-06 | 0.103 | 105.5 | 84.4 | 4.9 | 0.07, 0.28 (temp 125), 0.09 (vdd 1.7) | 10.3 | 1.64 | 0.00039, 0.0017 | 1.9 | 1.45, 1 | 255.9 / 255.7 / 255.7 |
+| ss_cold_low_passives | 5.2e-06 | 0.116 | 86.9 | 66.9 | 4.1 | 0.08, 0.28 (temp 125), 0.08 (vdd 1.7) | 10.3 | 1.16 | 0.00303, 0.003 | 1.9 | 1.44, 1 | 256.0 / 256.2 / 257.2 |
+| ff_hot_high_passives | 8.3e-06 | 0.040 | 93.3 | 74.8 | 12.3 | 0.33, 0.33 (temp 125), 0.44 (vdd 1.7) | 10.4 | 2.78 | 0.605, 0.11 | 288 | 1.10, 1 | 255.3 / 255.3 / 255.1 |
+
+Power-up, code 255 waiting, EN tied to VDD, pin at 1.2 V. The raw peak is the nanosecond spike of leaving code 0 at the end of the wake-up, as the pin's charge fills the cascode's drain; with IREF first and VDD at 0 V the pin carries nothing, where it carried 3.3 to 6.6 mA with the transmission gate.
+
+| Corner | IREF | Peak, 100 ns average (uA) | Raw peak (uA) | Power-up time from VDD at 1.7 V (us) |
+|---|---|---|---|---|
+| tt | 25 us first | 255.6 | 320 | 9.72 |
+| tt | with VDD | 255.7 | 321 | 9.72 |
+| tt | 6 us after the ramp began | 255.4 | 319 | 9.74 |
+| ss_cold | 25 us first | 257.9 | 501 | 10.61 |
+| ss_cold | with VDD | 256.2 | 501 | 10.61 |
+| ss_cold | 6 us after the ramp began | 256.9 | 501 | 10.70 |
+| ff_hot | 25 us first | 255.7 | 323 | 9.84 |
+| ff_hot | with VDD | 255.7 | 323 | 9.84 |
+| ff_hot | 6 us after the ramp began | 255.1 | 321 | 10.30 |
+| ss_hot | 25 us first | 255.9 | 340 | 10.64 |
+| ss_hot | with VDD | 255.9 | 340 | 10.64 |
+| ss_hot | 6 us after the ramp began | 255.7 | 339 | 10.64 |
+| ff_hot_low_supply | 25 us first | 255.8 | 316 | 9.63 |
+| ff_hot_low_supply | with VDD | 255.8 | 317 | 9.63 |
+| ff_hot_low_supply | 6 us after the ramp began | 255.1 | 315 | 9.89 |
+| ss_cold_high_supply | 25 us first | 255.9 | 333 | 9.81 |
+| ss_cold_high_supply | with VDD | 255.7 | 333 | 9.81 |
+| ss_cold_high_supply | 6 us after the ramp began | 255.7 | 333 | 9.81 |
+| ss_cold_low_passives | 25 us first | 256.0 | 509 | 10.57 |
+| ss_cold_low_passives | with VDD | 256.2 | 509 | 10.57 |
+| ss_cold_low_passives | 6 us after the ramp began | 257.2 | 509 | 10.69 |
+| ff_hot_high_passives | 25 us first | 255.3 | 332 | 9.86 |
+| ff_hot_high_passives | with VDD | 255.3 | 332 | 9.86 |
+| ff_hot_high_passives | 6 us after the ramp began | 255.1 | 329 | 10.23 |
+
+The exits bench (0, 1, 0, 16, 0, 128, 0, 255, 0 into the bench load) with the NMOS pass gate:
+
+| Corner | Most sourced entering code 0 (uA) | Most sourced leaving it (uA) | Sunk on 0 to 1 / 0 to 255 (uA) | Charge 0 to 255 (pC) |
+|---|---|---|---|---|
+| tt | 2.27 | 3.42 | 81 / 319 | 2.11 |
+| ss_cold | 1.16 | 2.67 | 74 / 500 | 2.30 |
+| ff_hot | 3.03 | 4.33 | 78 / 323 | 2.42 |
+| ss_hot | 0.86 | 2.62 | 82 / 337 | 2.70 |
+| ff_hot_low_supply | 1.90 | 3.32 | 79 / 317 | 2.32 |
+| ss_cold_high_supply | 1.65 | 3.74 | 83 / 334 | 2.15 |
+| ss_cold_low_passives | 1.16 | 2.66 | 72 / 508 | 2.20 |
+| ff_hot_high_passives | 3.03 | 4.33 | 78 / 332 | 2.74 |
+
+Entering code 0 sources at most 3.0 uA, against up to 11 uA with the transmission gate, and leaving it sinks 72 to 83 uA on 0 to 1, against 230 to 320 uA with the transmission gate. The spike on 0 to 255 stays near 320 uA, and 500 uA at ss_cold, where the cascode's drain sits lowest at code 0.
