@@ -190,13 +190,23 @@ The first cut of the flow's constraints listed CLK, RST_N and CODE but not EN, s
 and removal paths from EN to the sleep flop and the cleared flops were never timed. EN is now
 constrained, and those paths are the worst asynchronous ones, with positive slack.
 
+## An unknown wake count loaded the code in Icarus
+
+Icarus takes the else branch of an `if` on an unknown condition, so a register whose wake count
+was never cleared loaded the code at once instead of showing unknown lines, and the reset test's
+count of unknown outputs could not see it. The testbench now raises en before the first edge and
+checks the eighth edge after every clear, and a broken copy without the count's start-up clear
+fails it with 14 mismatches.
+
 ## The power-up peak held the code-0 exit spike
 
 With the pin held at 1.2 V by a source, leaving code 0 at the end of the power-up sinks a spike of
-500 to 700 uA for about a nanosecond, as the pin's charge fills the cascode's drain. Every exit from
-code 0 does this, and the exits bench records it. The power-up row takes the pin current averaged
-over 100 ns, about three time constants of the bench load, and the bench prints the raw spike
-beside it.
+320 to 510 uA for about a nanosecond (700 uA with the transmission gate), as the pin's charge
+fills the cascode's drain. Every exit from code 0 does this, and the exits bench records it. The
+power-up row takes the pin current averaged over 100 ns, about three time constants of the bench
+load, and the bench prints the raw spike beside it. The spike is set by the cascode's drain, which
+the pull-up PK holds at VDD less an NMOS threshold at code 0, 0.77 V at ss_cold against the pin's
+1.2 V. It is not fixed.
 
 ## The Miller-capacitor fault stopped failing once the core was extracted
 
