@@ -50,11 +50,15 @@ build/xschem/%.spice: cells/%.sch
 	sed -e '/^\.end$$/d' build/xschem/$*.raw.spice > $@
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; exit 1; }
 
-# Core layout from the kit's device generators; GDS and Magic views stay in build/
-layout: build/layout/shirova_core.gds
+# Layouts from the kit's device generators; GDS and Magic views stay in build/
+layout: build/layout/shirova_core.gds build/layout/shirova_power.gds
 
 build/layout/shirova_core.gds: layout/shirova_core.py
 	python3 layout/shirova_core.py --out build/layout
+
+# The core's script deletes every GDS in build/layout, so the power cell is drawn after it
+build/layout/shirova_power.gds: layout/shirova_power.py layout/shirova_core.py build/layout/shirova_core.gds
+	python3 layout/shirova_power.py --out build/layout
 
 # The core's picture in doc/ is committed, so it is made on request only
 picture: build/layout/shirova_core.gds
