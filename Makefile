@@ -50,11 +50,16 @@ build/xschem/%.spice: cells/%.sch
 	sed -e '/^\.end$$/d' build/xschem/$*.raw.spice > $@
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; exit 1; }
 
-# Core layout from the kit's device generators; GDS and Magic views stay in build/
-layout: build/layout/shirova_core.gds
+# Layouts from the kit's device generators; GDS and Magic views stay in build/
+DRAWN := shirova_driver shirova_dump shirova_park
+layout: build/layout/shirova_core.gds $(DRAWN:%=build/layout/%.gds)
 
 build/layout/shirova_core.gds: layout/shirova_core.py
 	python3 layout/shirova_core.py --out build/layout
+
+# The core's script clears build/layout of GDS, so these are drawn after it
+$(DRAWN:%=build/layout/%.gds) &: layout/shirova_cells.py layout/shirova_core.py | build/layout/shirova_core.gds
+	python3 layout/shirova_cells.py --out build/layout
 
 # The core's picture in doc/ is committed, so it is made on request only
 picture: build/layout/shirova_core.gds

@@ -12,7 +12,7 @@ C {devices/iopin.sym} 0 -510 0 0 {name=p4 lab=DUMP}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -40 0 0 {name=MN5
 L=6
 W=40
-nf=1
+nf=5
 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -23,11 +23,12 @@ C {devices/lab_pin.sym} 220 -10 0 1 {name=l3 lab=VSS}
 C {devices/lab_pin.sym} 220 -40 0 1 {name=l4 lab=VSS}
 T {MN5 is a 5-unit copy of the array unit
 (W = 8, L = 6) that draws 5 uA from VGU
-for the gate reference.} 80 40 0 0 0.2 0.2 {}
+for the gate reference. Its five unit fingers
+are drawn between MB's, two rows of eight.} 80 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -400 0 0 {name=MPD
 L=2
 W=8
-nf=1
+nf=2
 mult=1
 model=pfet_01v8
 spiceprefix=X
@@ -39,7 +40,7 @@ C {devices/lab_pin.sym} 220 -400 0 1 {name=l8 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -400 0 0 {name=MPM
 L=2
 W=8
-nf=1
+nf=2
 mult=1
 model=pfet_01v8
 spiceprefix=X
@@ -50,7 +51,8 @@ C {devices/lab_pin.sym} 520 -370 0 1 {name=l11 lab=NG}
 C {devices/lab_pin.sym} 520 -400 0 1 {name=l12 lab=VDD}
 T {MPD and MPM mirror the 5 uA 1:1. L = 2 gives output
 resistance, and W = 8 keeps the overdrive small because
-NG comes within 0.35 V of VDD at ss, 1.7 V, -40 C.} 80 -500 0 0 0.2 0.2 {}
+NG comes within 0.35 V of VDD at ss, 1.7 V, -40 C.
+Two fingers each, drawn MPD MPM MPM MPD about one centre.} 80 -500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -240 0 0 {name=MR
 L=0.5
 W=4
@@ -69,7 +71,7 @@ Its body is at VSS like the follower's.} 610 -290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -80 0 0 {name=ML
 L=1
 W=25
-nf=1
+nf=5
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -80,7 +82,8 @@ C {devices/lab_pin.sym} 520 -50 0 1 {name=l19 lab=VSS}
 C {devices/lab_pin.sym} 520 -80 0 1 {name=l20 lab=VSS}
 T {ML runs at 0.2 uA/um with L = 1, the density of the gain
 chain's lvt input device (W = 10, L = 1 at 2 uA), so NL sits
-at the summing node's level over corners.} 610 -130 0 0 0.2 0.2 {}
+at the summing node's level over corners. Five fingers of
+5 um keep it as tall as the follower's row.} 610 -130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -240 0 0 {name=MF
 L=0.5
 W=212
@@ -99,7 +102,7 @@ which holds DUMP within 0.16 V of NL at 10 uA (ff, 1.9 V, 125 C).} 1220 -290 0 0
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -40 0 0 {name=MB
 L=6
 W=80
-nf=1
+nf=10
 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -109,4 +112,5 @@ C {devices/lab_pin.sym} 1120 -70 0 1 {name=l26 lab=DUMP}
 C {devices/lab_pin.sym} 1120 -10 0 1 {name=l27 lab=VSS}
 C {devices/lab_pin.sym} 1120 -40 0 1 {name=l28 lab=VSS}
 T {MB is a 10-unit copy from VGU. Its 10 uA
-keeps the follower on at code 255.} 1220 -60 0 0 0.2 0.2 {}
+keeps the follower on at code 255. Ten unit
+fingers, interdigitated with MN5's.} 1220 -60 0 0 0.2 0.2 {}

@@ -284,7 +284,7 @@ T {Keep-alive} 700 1980 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 2100 0 0 {name=KU
 L=4
 W=64
-nf=1
+nf=8
 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -311,7 +311,8 @@ and the first code after 0 is a small-signal
 step. KS follows the pull-up, so the keep-alive
 flows only while PK can supply it. KU is 16
 copies of the core's bias diode BND (W = 4,
-L = 4), and KS is wide so that it drops little.} 720 2200 0 0 0.2 0.2 {}
+L = 4), drawn as eight fingers of 8 um to fit the
+row, and KS is wide so that it drops little.} 720 2200 0 0 0.2 0.2 {}
 T {Pin gate and pull-up} 700 2480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 2600 0 0 {name=PK
 L=0.15
