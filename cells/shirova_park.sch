@@ -116,7 +116,7 @@ C {devices/lab_pin.sym} 1540 570 0 1 {name=l30 lab=NAND_MID}
 C {devices/lab_pin.sym} 1540 630 0 1 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 1540 600 0 1 {name=l32 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1760 600 0 0 {name=UP
-L=0.15
+L=0.5
 W=2
 nf=1
 mult=1
@@ -142,7 +142,12 @@ C {devices/lab_pin.sym} 2020 600 0 1 {name=l40 lab=VSS}
 T {PULL is ZERO and DELAYED: it rises late on entry
 and falls at once on exit. AN1 and AN2 are stacked,
 so they are twice the minimum width. UP and UN drive
-the 12 um of gate of PK and KS.} 720 700 0 0 0.2 0.2 {}
+the 12 um of gate of PK and KS. UP is L = 0.5, so PULL
+rises in about 0.6 ns (10 to 90 %, ff, 125 C) rather
+than 0.23 ns: as drawn, TN's source and drain couple
+by about 2 fF, and the jump of CD when PK closes
+otherwise sources 12 uA from the pin on entering
+power-down at ff_hot.} 720 700 0 0 0.2 0.2 {}
 T {Gate enable} 700 980 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 1100 0 0 {name=OP1
 L=0.15

@@ -70,7 +70,7 @@ CELLS = {
             ("AN1", "nfet_01v8", 0.84, 0.15, "B", "NAND_MID PULLB", "ZERO", {}),
             ("AP1", "pfet_01v8", 1, 0.15, "T", "VDD PULLB", "ZERO", dict(pair=True)),
             ("UN", "nfet_01v8", 1, 0.15, "B", "VSS PULL", "PULLB", {}),
-            ("UP", "pfet_01v8", 2, 0.15, "T", "VDD PULL", "PULLB", dict(pair=True)),
+            ("UP", "pfet_01v8", 2, 0.5, "T", "VDD PULL", "PULLB", dict(pair=True)),
             ("ON1", "nfet_01v8", 0.42, 0.15, "B", "VSS PASS", "ZERO", {}),
             ("OP1", "pfet_01v8", 2, 0.15, "T", "VDD NOR_MID", "ZERO", dict(pair=True)),
             ("ON2", "nfet_01v8", 0.42, 0.15, "B", "VSS PASS", "DELAYED", {}),
