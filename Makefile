@@ -51,14 +51,17 @@ build/xschem/%.spice: cells/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; exit 1; }
 
 # Layouts from the kit's device generators; GDS and Magic views stay in build/
-layout: build/layout/shirova_core.gds build/layout/shirova_power.gds
+DRAWN := shirova_driver shirova_dump shirova_park
+layout: build/layout/shirova_core.gds build/layout/shirova_power.gds $(DRAWN:%=build/layout/%.gds)
 
 build/layout/shirova_core.gds: layout/shirova_core.py
 	python3 layout/shirova_core.py --out build/layout
 
-# The core's script deletes every GDS in build/layout, so the power cell is drawn after it
-build/layout/shirova_power.gds: layout/shirova_power.py layout/shirova_core.py build/layout/shirova_core.gds
+build/layout/shirova_power.gds: layout/shirova_power.py layout/shirova_core.py
 	python3 layout/shirova_power.py --out build/layout
+
+$(DRAWN:%=build/layout/%.gds) &: layout/shirova_cells.py layout/shirova_core.py
+	python3 layout/shirova_cells.py --out build/layout
 
 # The core's picture in doc/ is committed, so it is made on request only
 picture: build/layout/shirova_core.gds

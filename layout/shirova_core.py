@@ -490,7 +490,8 @@ def wire_device(drawing, device, geometry):
 
 def build(out, straps_only=False):
     out.mkdir(parents=True, exist_ok=True)
-    for stale in [*out.glob("*.mag"), *out.glob("*.gds")]:
+    # the other cells' scripts write into the same folder, each under its own name
+    for stale in [*out.glob("*.mag"), *out.glob("shirova_core.gds")]:
         stale.unlink()
     kit = read_kit_resistance(KIT_MODELS / "parameters_res_high.spice", KIT_MODELS / "models_resistors.spice")
     devices = [Device(name, model, w, l, row, x, stripes.split(), gates.split(), options)
