@@ -37,10 +37,11 @@ benches/lines_swept.inc: benches/gen_lines.py
 benches/unit_cells.inc: benches/gen_units.py
 	python3 $< > $@.tmp && mv $@.tmp $@
 
-cells/shirova_array.sch: cells/gen_array.py
+# The array's wire pieces come from its layout script
+cells/shirova_array.sch: cells/gen_array.py layout/shirova_array.py
 	python3 cells/gen_array.py > $@.tmp && mv $@.tmp $@
 
-cells/shirova_unit.sch: cells/gen_array.py
+cells/shirova_unit.sch: cells/gen_array.py layout/shirova_array.py
 	python3 cells/gen_array.py unit > $@.tmp && mv $@.tmp $@
 
 # top_is_subckt makes xschem write the cell as a .subckt that decks can include
@@ -50,11 +51,15 @@ build/xschem/%.spice: cells/%.sch
 	sed -e '/^\.end$$/d' build/xschem/$*.raw.spice > $@
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; exit 1; }
 
-# Core layout from the kit's device generators; GDS and Magic views stay in build/
-layout: build/layout/shirova_core.gds
+# Core and array layouts from the kit's device generators; GDS and Magic views stay in build/
+layout: build/layout/shirova_core.gds build/layout/shirova_array.gds
 
 build/layout/shirova_core.gds: layout/shirova_core.py
 	python3 layout/shirova_core.py --out build/layout
+
+build/layout/shirova_array.gds: layout/shirova_array.py layout/shirova_core.py cells/gen_array.py
+	python3 layout/shirova_array.py --out build/layout/array
+	cp build/layout/array/shirova_array.gds $@
 
 # The core's picture in doc/ is committed, so it is made on request only
 picture: build/layout/shirova_core.gds

@@ -2,6 +2,10 @@
 """Print the Shirova unit array, or with "unit" its unit cell, as an xschem schematic."""
 
 import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "layout"))
+from shirova_array import RAIL_SIGNAL, RAIL_VSS, SPINE_SIGNAL, SPINE_VGU, SPINE_VSS  # noqa: E402,F401
 
 ROWS = 16
 COLUMNS = 18
@@ -9,27 +13,19 @@ BIT_ROW = 8
 CENTRE_ROW = 8
 SEGMENT_ROWS = [7, 9, 6, 10, 5, 11, 4, 12, 3, 13, 2, 14, 1, 15, 0]
 
-# Bit row positions 0..15 between the end dummies. Every bit's centroid falls at 8,
-# and position 0 is the spare dummy.
-BIT_POSITIONS = {15: [8], 16: [1, 15], 17: [2, 3, 13, 14], 18: [4, 5, 6, 7, 9, 10, 11, 12]}
+# Bit row positions 0..15 between the end dummies. Neighbouring positions 2j and 2j + 1 share a
+# drain stripe, so each pair belongs to one group; the spare dummy at 9 shares bit 15's drain with
+# its gate off. Centroids: bits 17 and 18 at the row's middle 7.5, bit 16 at 6.5, bit 15 at 8.
+BIT_POSITIONS = {15: [8], 16: [6, 7], 17: [4, 5, 10, 11], 18: [0, 1, 2, 3, 12, 13, 14, 15]}
+SPARE_POSITION = 9
 
 UNIT_W, UNIT_L = 8, 6
 SWITCH_L = 0.15
 SWITCH_W_PER_UNIT = 0.5
 
-# Estimated wiring as (layer, W, L), with R = sheet resistance x L / W
-RAIL_VSS = ("m1", 10, 24)        # 0.3 Ohm
-SPINE_VSS = ("m3", 9.4, 10)      # 0.05 Ohm
-SPINE_VGU = ("m1", 1, 16)        # 2 Ohm
-RAIL_SIGNAL = ("m2", 5, 20)      # 0.5 Ohm, SUM and DUMP
-SPINE_SIGNAL = ("m3", 4.7, 10)   # 0.1 Ohm, SUM and DUMP
-C_ROW = "5f"
-C_LINE = "10f"
-
 X_PITCH, Y_PITCH = 440, 360
 X_SWITCH = (COLUMNS + 1) * X_PITCH
 X_WIRES = X_SWITCH + 5 * X_PITCH
-X_LOADS = X_WIRES + 7 * 240
 PDK = "sky130_fd_pr"
 
 lines = []
@@ -73,12 +69,6 @@ def resistor(x, y, name, plus, minus, geometry):
     label(x, y + 30, minus)
 
 
-def capacitor(x, y, name, plus, minus, value):
-    emit(f"C {{devices/capa.sym}} {x} {y} 0 0 {{name={name}\nm=1\nvalue={value}}}")
-    label(x, y - 30, plus)
-    label(x, y + 30, minus)
-
-
 def spine_net(signal, row):
     if row == CENTRE_ROW:
         return {"VSS": "VSSC", "VGU": "VGU", "SUM": "SUM", "DUMP": "DUMP"}[signal]
@@ -91,6 +81,17 @@ def spine_net(signal, row):
 
 def group_size(group):
     return 16 if group < 15 else 1 << (group - 15)
+
+
+def row_groups(row):
+    """Positions 0..15 of each group in a row; the spare dummy is in none."""
+    if row == BIT_ROW:
+        return BIT_POSITIONS
+    return {SEGMENT_ROWS.index(row): list(range(16))}
+
+
+def row_positions(row):
+    return {position: group for group, positions in row_groups(row).items() for position in positions}
 
 
 def units(count):
@@ -112,44 +113,48 @@ def array():
         kind = "ipin" if port == "VGU" or port.startswith("O") else "iopin"
         emit(f"C {{devices/{kind}.sym}} -400 {index * 30} 0 0 {{name=p{index + 1} lab={port}}}")
 
-    # Which group sits in each row, and at which positions
-    row_groups = {row: {} for row in range(ROWS)}
-    for group, row in enumerate(SEGMENT_ROWS):
-        row_groups[row][group] = list(range(16))
-    row_groups[BIT_ROW] = BIT_POSITIONS
+    # Dummy rows above row 0 and below row 15, every terminal on VSS
+    for name, y in (("MDT", -Y_PITCH), ("MDB", ROWS * Y_PITCH)):
+        for column in range(COLUMNS):
+            mosfet(column * X_PITCH, y, f"{name}_{column}", "VSS", "VSS", "VSS", "VSS", UNIT_W, UNIT_L)
+    note(-60, -Y_PITCH - 110, "Dummy rows MDT and MDB have the units' size and close the ring of dummies, so that "
+         "every unit sees the same neighbours.", 0.2)
 
     for row in range(ROWS):
         y = row * Y_PITCH
         vss_row = f"VSS_ROW{row}"
         vgu_row = spine_net("VGU", row)
 
-        # Units and dummies
-        owner = {position: group for group, positions in row_groups[row].items() for position in positions}
+        # Units and dummies. Every body is the port VSS, since all the guard rings tie the one substrate.
+        owner = row_positions(row)
         unit_count = {}
         for column in range(COLUMNS):
             x = column * X_PITCH
-            group = owner.get(column - 1)
+            position = column - 1
+            group = owner.get(position)
             if group is None:
-                mosfet(x, y, f"MD{row}_{column}", vss_row, vss_row, vss_row, vss_row, UNIT_W, UNIT_L)
+                # the spare dummy keeps bit 15's drain stripe, with its gate off
+                drain = "GROUP15" if row == BIT_ROW and position == SPARE_POSITION else vss_row
+                mosfet(x, y, f"MD{row}_{column}", drain, vss_row, vss_row, "VSS", UNIT_W, UNIT_L)
                 continue
             index = unit_count.get(group, 0)
             unit_count[group] = index + 1
-            mosfet(x, y, f"MU{group}_{index}", f"GROUP{group}", vgu_row, vss_row, vss_row, UNIT_W, UNIT_L)
-        described = ", ".join(f"group {g} (line L{g}, {units(group_size(g))})" for g in sorted(row_groups[row]))
+            mosfet(x, y, f"MU{group}_{index}", f"GROUP{group}", vgu_row, vss_row, "VSS", UNIT_W, UNIT_L)
+        described = ", ".join(f"group {g} (line L{g}, {units(group_size(g))})" for g in sorted(row_groups(row)))
         note(-60, y - 110, f"Row {row} holds {described}. Units are W = {UNIT_W}, L = {UNIT_L} for 1 uA at "
              f"VGU near 0.6 V, and their area (48 um2) is set by noise and matching.", 0.2)
 
         # Switch pairs
-        for slot, group in enumerate(sorted(row_groups[row])):
+        for slot, group in enumerate(sorted(row_groups(row))):
             x = X_SWITCH + slot * X_PITCH
             width = f"{SWITCH_W_PER_UNIT * group_size(group):g}"
-            mosfet(x, y - 60, f"MON{group}", f"SUM_ROW{row}", f"ON{group}", f"GROUP{group}", vss_row, width, SWITCH_L)
-            mosfet(x, y + 80, f"MOFF{group}", f"DUMP_ROW{row}", f"OFF{group}", f"GROUP{group}", vss_row,
+            mosfet(x, y - 60, f"MON{group}", f"SUM_ROW{row}", f"ON{group}", f"GROUP{group}", "VSS", width, SWITCH_L)
+            mosfet(x, y + 80, f"MOFF{group}", f"DUMP_ROW{row}", f"OFF{group}", f"GROUP{group}", "VSS",
                    width, SWITCH_L)
         note(X_SWITCH - 20, y + 140, "Switch W is 0.5 um per unit, the density of the\n"
              "reference leg's switch copy (W = 4 um at 8 uA).", 0.15)
 
-        # Estimated wiring and loads
+        # Drawn wire pieces
         x = X_WIRES
         resistor(x, y, f"Rwire_vss_row{row}", vss_row, spine_net("VSS", row), RAIL_VSS)
         resistor(x + 240, y, f"Rwire_sum_row{row}", f"SUM_ROW{row}", spine_net("SUM", row), RAIL_SIGNAL)
@@ -159,20 +164,13 @@ def array():
                                              (1200, "SUM", SPINE_SIGNAL), (1440, "DUMP", SPINE_SIGNAL)):
                 resistor(x + offset, y + Y_PITCH // 2, f"Rwire_{signal.lower()}_spine{row}",
                          spine_net(signal, row), spine_net(signal, row + 1), geometry)
-        capacitor(X_LOADS, y, f"Cwire_sum{row}", f"SUM_ROW{row}", vss_row, C_ROW)
-        capacitor(X_LOADS + 240, y, f"Cwire_dump{row}", f"DUMP_ROW{row}", vss_row, C_ROW)
-        capacitor(X_LOADS + 480, y, f"Cwire_vgu{row}", vgu_row, vss_row, C_ROW)
-        for slot, group in enumerate(sorted(row_groups[row])):
-            capacitor(X_LOADS + 720 + slot * 480, y, f"Cwire_on{group}", f"ON{group}", vss_row, C_LINE)
-            capacitor(X_LOADS + 960 + slot * 480, y, f"Cwire_off{group}", f"OFF{group}", vss_row, C_LINE)
 
-    note(X_WIRES - 40, -260, "Rwire_* and Cwire_* are estimated wire loads, one lumped piece per row.\n"
-         "Each row has a VSS rail of 0.3 Ohm (m1) and SUM and DUMP rails of 0.5 Ohm (m2) to its\n"
-         "spine nodes. Between rows the spines have 0.05 Ohm on VSS (m3), 2 Ohm on VGU (m1)\n"
-         "and 0.1 Ohm on SUM and DUMP (m3). VSS enters at row 0, and VSSC is the row 8 spine\n"
-         "node (the array centroid) that the reference devices use. VGU, SUM and DUMP enter at\n"
-         "row 8. No kit device models wire capacitance, so Cwire_* are plain capacitors\n"
-         "(5 fF a row on SUM, DUMP and VGU, 10 fF on each ON and OFF line).", 0.25)
+    note(X_WIRES - 40, -260, "Rwire_* are the rails and spines of layout/shirova_array.py, drawn under the\n"
+         "kit's metal-resistor marker with the same W and L, so the extracted array keeps them.\n"
+         "Each row has a VSS rail to the VSS spine and SUM and DUMP rails from its switches to\n"
+         "their spines. VSS enters at row 0, and VSSC is the row 8 spine node (the array\n"
+         "centroid) that the reference devices use. VGU, SUM and DUMP enter at row 8. Wire\n"
+         "capacitance comes from the extracted layout.", 0.25)
 
 
 def unit():

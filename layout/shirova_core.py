@@ -101,8 +101,11 @@ class LayoutError(Exception):
     pass
 
 
-def read_kit_resistance(parameters, models, temperature=HOT):
-    """Per metal its sheet resistance (Ohm/sq) and narrowing per side (um); per via one cut's resistance."""
+def read_kit_resistance(parameters, models, temperature=HOT, reference=None):
+    """Per metal its sheet resistance (Ohm/sq) and narrowing per side (um); per via one cut's resistance.
+
+    The temperature rise is taken from the models' tref unless a reference temperature is given
+    (ngspice ignores tref and uses its own TNOM of 27 C)."""
     texts = []
     for path in (parameters, models):
         try:
@@ -125,7 +128,8 @@ def read_kit_resistance(parameters, models, temperature=HOT):
             raise LayoutError(f"{name} is missing or unreadable in {models}")
         return float(match.group(1))
 
-    reference = model(r"^\.model\s+{name}\s+r\s.*\btref\s*=\s*{number}", "sky130_fd_pr__res_generic_m1")
+    if reference is None:
+        reference = model(r"^\.model\s+{name}\s+r\s.*\btref\s*=\s*{number}", "sky130_fd_pr__res_generic_m1")
     rise = temperature - reference
 
     def heated(value, tc_name):
@@ -490,7 +494,8 @@ def wire_device(drawing, device, geometry):
 
 def build(out, straps_only=False):
     out.mkdir(parents=True, exist_ok=True)
-    for stale in [*out.glob("*.mag"), *out.glob("*.gds")]:
+    # other cells' GDS may share the folder
+    for stale in [*out.glob("*.mag"), *out.glob("shirova_core.gds")]:
         stale.unlink()
     kit = read_kit_resistance(KIT_MODELS / "parameters_res_high.spice", KIT_MODELS / "models_resistors.spice")
     devices = [Device(name, model, w, l, row, x, stripes.split(), gates.split(), options)

@@ -77,8 +77,8 @@ def test_unit_cell_deck_carries_every_switch_width_and_wire_piece(tmp_path):
     for size in (1, 2, 4, 8, 16):
         assert f"Xswitch{size} level vdd switch{size} 0 sky130_fd_pr__nfet_01v8 L=0.15 W={0.5 * size:g} " in extra
         assert f"Fswitch{size} switch{size} 0 vprobe {size}" in extra
-    assert "Rpiece_vss_rail piece_vss_rail 0 sky130_fd_pr__res_generic_m1 W=10 L=24" in extra
-    assert "Rpiece_sum_spine piece_sum_spine 0 sky130_fd_pr__res_generic_m3 W=4.7 L=10" in extra
+    assert "Rpiece_vss_rail piece_vss_rail 0 sky130_fd_pr__res_generic_m3 W=4.0 L=3.0" in extra
+    assert "Rpiece_sum_spine piece_sum_spine 0 sky130_fd_pr__res_generic_m4 W=4.5 L=8.0" in extra
 
 
 def test_a_missing_slope_fails(tmp_path):

@@ -136,7 +136,7 @@ at a time, and `make plots-linearity` draws INL and DNL from the model bench.
 | Folder | Contents |
 |---|---|
 | `cells/` | xschem schematics of the analog leaf cells (core, power cell, park cell, array and its unit, driver, dump follower), and the array's generator |
-| `layout/` | the script that draws the core in Magic, and the one that renders its picture |
+| `layout/` | the scripts that draw the core and the unit array in Magic, and the one that renders a picture |
 | `model/` | the Python model of the converter, built and judged by the model bench |
 | `spice/` | hand-written levels above the cells: `shirova_analog` and the top `shirova` with the logic |
 | `rtl/`, `tb/`, `flow/` | the register and decoder, its self-checking Icarus testbench, and the stock OpenROAD flow |
