@@ -68,9 +68,12 @@ build/layout/shirova_array.gds: layout/shirova_array.py layout/shirova_core.py c
 	python3 layout/shirova_array.py --out build/layout/array
 	cp build/layout/array/shirova_array.gds $@
 
-# The core's picture in doc/ is committed, so it is made on request only
-picture: build/layout/shirova_core.gds
+# The pictures in doc/ are committed, so they are made on request only
+picture: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/shirova_core.gds doc/shirova_core.png
+	$(PYTHON_EXE) layout/picture.py --width 700 build/layout/shirova_array.gds doc/shirova_array.png
+	$(PYTHON_EXE) layout/shirova_floorplan.py --out build/layout/shirova_floorplan.gds
+	$(PYTHON_EXE) layout/picture.py --width 900 build/layout/shirova_floorplan.gds doc/shirova_floorplan.png
 
 # Logic: register for d_cosim, its testbench and the stock OpenROAD flow
 logic: build/logic/shirova_logic.vvp

@@ -63,7 +63,7 @@ Voff17 off17 0 0
 Voff18 off18 0 0
 
 * VSSC rises by tens of uV, so node voltages must settle far below the default vntol
-.options reltol=1e-7 abstol=1e-15 vntol=1e-12
+.options reltol=1e-7 abstol=1e-15 vntol=1e-12 klu
 
 .control
 set numdgt=15

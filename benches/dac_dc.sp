@@ -14,3 +14,5 @@ Xdut vdd 0 iref iout en ready l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 
 Vreturn return 0 1.5
 Rload return load 3k
 Vmeas load iout 0
+
+.options klu

@@ -19,7 +19,7 @@ Gleak iout 0 iout 0 {rleak > 0 ? 1/rleak : 0}
 
 * The change over the window is pA to nA against 255 uA, so the solution must converge far below the
 * default tolerances. The second sweep, ten times tighter, tells how far it has converged.
-.options reltol=1e-7 abstol=1e-15 vntol=1e-10
+.options reltol=1e-7 abstol=1e-15 vntol=1e-10 klu
 
 .control
 set numdgt=15

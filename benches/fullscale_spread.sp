@@ -15,6 +15,7 @@ Vpin iout 0 1.2
 Xdut vdd 0 iref iout en ready l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 l16 l17 l18 zero
 + sleep vcas vcas shirova_analog
 
+.options klu
 .control
 set numdgt=15
 save i(vpin)

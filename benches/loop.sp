@@ -19,6 +19,7 @@ Cload iout 0 10p
 Vprobe vcasg vcas dc 0 ac 1
 Iprobe 0 vcas dc 0 ac 0
 
+.options klu
 .control
 save v(vcas) v(vcasg) i(vprobe) v(iout)
 op

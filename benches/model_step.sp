@@ -14,4 +14,4 @@ Rload return load 3k
 Cload load 0 10p
 Vmeas load iout 0
 
-.options method=gear reltol=1e-6 abstol=1e-13
+.options method=gear reltol=1e-6 abstol=1e-13 klu

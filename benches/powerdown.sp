@@ -30,7 +30,7 @@ Rload return load 3k
 Cload load 0 10p
 Vmeas load iout 0
 
-.options method=gear
+.options method=gear klu
 .control
 save i(vmeas) v(en) v(vdd)
 tran 2n 26u

@@ -39,7 +39,7 @@ Xdut vdd 0 iref iout clk rst en code0 code1 code2 code3 code4 code5 code6 code7 
 
 Vpin iout 0 1.2
 
-.options method=gear
+.options method=gear klu
 .control
 save i(vpin) v(vdd) v(iref) @biref[i] v(xdut.xanalog.vgu)
 tran 2n $&stop

@@ -16,7 +16,7 @@ Xdut vdd 0 iref iout en ready l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 
 + sleep vcas vcas shirova_analog
 
 * leakage is pA against a 1 uA bias elsewhere, so the solution must converge far below the defaults
-.options reltol=1e-6 abstol=1e-15 vntol=1e-9 method=gear
+.options reltol=1e-6 abstol=1e-15 vntol=1e-9 method=gear klu
 
 .control
 set numdgt=10

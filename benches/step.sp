@@ -14,7 +14,7 @@ Rload return load 3k
 Cload load 0 10p
 Vmeas load iout 0
 
-.options method=gear
+.options method=gear klu
 .control
 save i(vmeas)
 tran 1n $&tstop

@@ -10,6 +10,7 @@ Xdut vdd 0 iref iout clk rst en code0 code1 code2 code3 code4 code5 code6 code7 
 
 Vpin iout 0 1.2
 
+.options klu
 .control
 save i(vdd)
 tran 2n $&tstop

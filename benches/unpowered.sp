@@ -14,7 +14,7 @@ Vpin iout 0 0.7
 
 * Currents run from pA to mA, hence abstol as in the fullscale bench. Nodes held only by leakage
 * do not settle to its reltol of 1e-7 or vntol of 1e-10, so those two are looser here.
-.options reltol=1e-6 abstol=1e-15 vntol=1e-7
+.options reltol=1e-6 abstol=1e-15 vntol=1e-7 klu
 
 .control
 set numdgt=6

@@ -256,13 +256,17 @@ later work and are not in this table yet.
      - The random full-scale error at 3 sigma (1.38 %) comes from 16 samples; 64 give a sigma of
        0.33 % on the extracted core, set almost wholly by the eight reference devices. The
        reference block is called common-centroid, but the array it should share a centroid with
-       is not drawn.
+       was not drawn.
      - minor
-     - None yet. The drawing of the array is to place the reference's fingers on the array's
-       centre row and state the distance between the two centroids; the spread row is to take 64
-       samples; the production trim removes the rest.
-     - Not covered yet. The stretch row ``fs_error_spread`` (16 samples) stays missed in
-       ``signoff/pending``.
+     - The spread row takes 64 samples. The reference stays in the core's common-centroid block,
+       and the floor plan puts the core mirrored beside the array with the reference's centroid
+       on the line through the units' centroid, 91 um from it. Each 1 %/mm of current gradient
+       across the die is then 0.09 % of full-scale error, the same at every code, which the
+       production trim removes. Moving the reference's fingers into the array's centre row was
+       not chosen, because it splits the reference from its cascode and switch copy in the core.
+     - The stretch row ``fs_error_spread`` over 64 samples with every analog cell extracted,
+       still missed in ``signoff/pending``; ``layout/shirova_floorplan.py`` for the distance
+       (``doc/layout.md``, "The reference against the array").
    * - RV13
      - A fresh machine's ``make test`` failed one test, because ``doc/plots.py`` imports
        matplotlib and ``.ci/run`` installed only pytest and numpy.
@@ -271,6 +275,29 @@ later work and are not in this table yet.
        which ``make deps`` installs and which ``make test``, ``make dac-tt`` and ``.ci/run`` all
        go through.
      - ``.ci/run`` in a fresh clone on a machine where nothing else was installed.
+   * - PB1
+     - Code 255, pin at 1.2 V, once the array is drawn. A capacitance-only extraction drops the
+       schematic's wire resistors, so VSS, VSSC and the SUM rails become ideal nets while the
+       model keeps its wiring term, and fs_error is signed off on a netlist that cannot show the
+       VSS return.
+     - serious
+     - Every rail and spine piece of the array is drawn under the kit's metal-resistor marker and
+       extracted as a ``res_generic`` piece of the drawn size, which LVS matches to the
+       schematic's. The layout script defines the pieces once; the schematic's generator and the
+       model's test pieces take them from it.
+     - Row ``vssc_agreement`` in ``signoff/shirova_array.toml``: the VSSC rise at code 255 in the
+       extracted array against the model's ladder with the script's pieces, within 0.015 % at
+       every corner (at most 10 %); rows ``model_agreement``, ``inl`` and ``fs_error`` with
+       every analog cell extracted.
+   * - PB2
+     - The model's planted fault narrowed the units in the array's schematic only, so with the
+       array simulated extracted it would stop moving model_agreement, and 7.92 against 8 um sits
+       inside LVS's 1 % size tolerance.
+     - serious
+     - The patch narrows the units in the layout script too, and the fault's build remakes the
+       layout, so the extracted array carries the narrow units.
+     - The fault ``tests/faults/array_units_narrow.patch`` under ``signoff run`` (row
+       ``model_agreement``, 2.6 LSB at tt with the fault).
    * - PB5
      - Power-down supply current at most 0.1 uA at tt: the routed register draws about 1 uA with
        CLK at 1 MHz, which the supply bench cannot see because the logic runs in Icarus.

@@ -1,4 +1,4 @@
-"""Picture of the drawn core for the documents, rendered by KLayout with the kit's layer colours."""
+"""Picture of a drawn cell for the documents, rendered by KLayout with the kit's layer colours."""
 
 import argparse
 import os

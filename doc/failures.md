@@ -97,6 +97,67 @@ puts the systematic full-scale error at 0.10 % and 0.15 % on the schematic, and 
 plan is missed and stays so. Matching the replica to the cascode's drain voltage is the fix, and
 it is not made.
 
+## The bit row could not be drawn in its old order
+
+The bits were placed for their centroids alone, with bit 15 alone in the middle of bit 18's units.
+On one diffusion neighbouring fingers share a stripe, so every drain stripe belongs to two fingers,
+and bits 15, 16 and 17 would have shared drains with other groups. The bit row now goes in drain
+pairs: bit 18 at the ends, bit 17 inside them, bit 16 beside the middle and bit 15 paired with the
+spare dummy, whose gate is off and whose drain is bit 15's stripe in the schematic too.
+
+## Benches ran five times slower on the extracted array
+
+With the array extracted, fullscale took 953 s at tt against 183 s on the schematic array and the
+model bench 703 s against 140 s. The Newton iterations were the same; the default sparse solver's
+factorisation took 20 times longer with the array's 1,550 coupling capacitors. Every bench that
+holds the array now runs with KLU (`.options klu`), which brought fullscale back to 181 s with the
+same figures. The noise bench keeps the default solver, because KLU breaks `.noise`, and takes
+17 s.
+
+## LVS left two array rows off the gate line
+
+Rows 0 and 15 came out of LVS with their gates on nets of their own. Their via's edges had been
+snapped to the grid instead of its centre, so it shrank to 0.255 um and Magic drew no cut, the trap
+already met in the core. Via centres are now snapped.
+
+## The array's switch pairs broke DRC
+
+Magic found metal2 and via1 enclosure errors and metal3 minimum-area errors in the switch pairs.
+The vias sat on 0.23 um stripes and gate pads with no enclosure, and the stacks' metal3 pads were
+0.16 um2. The vias now get their own metal1 and metal2 pads, and the metal3 pads are 0.5 um
+square.
+
+## The group spread missed its first limit
+
+The array's own row first allowed 0.5 % of spread between its 19 groups and read 0.572 % at
+ss_cold. Bit 15's 0.5 um switch drops most and lowers its unit's drain. The drop is the design's
+(every switch has the reference copy's density), and 0.45 % of one unit is 0.005 LSB, so the limit
+was set at 1 %, under the 1.2 % unit sigma that the INL budget gives matching.
+
+## The drawn power cell delayed READY by a microsecond
+
+The first drawing of the power cell ran every rail across the whole cell, and READY came 1.0 us
+later at tt and 1.7 us later at ss_cold than on the schematic. The rails loaded the detector's slow
+nodes (SENSE, STACK, MIRROR) and DELAY. The detector now sits at the left end of both rows and
+every rail ends at its last strap, which leaves READY 0.4 to 0.75 us later than the schematic's.
+The same change cut READY's rise during a supply ramp with EN low from 0.24 V to 0.13 V, which came
+from wires crossing READY while it has no driver.
+
+## The park cell sourced 12 uA entering power-down once drawn
+
+With the park cell extracted, entering power-down at ff_hot sourced 11.9 uA out of IOUT against
+the 10 uA limit (3.0 uA on the schematic). The pin gate TN couples 2.5 fF from its drain to its
+source with its wiring, and the fast rise of PULL, which turns the pull-up PK on, kicks CD through
+it. The pull-up driver UP is now 0.5 um long instead of 0.15, so PULL rises in about 0.6 ns instead
+of 0.23, and the figure is 6.1 uA.
+
+## Small cells failed DRC on their first drawing
+
+The first driver had 128 via1 enclosure errors, since each via sat on a 0.23 um stripe with no
+metal to spare. The vias now sit on a metal1 patch and a metal2 pad. Two rows of unequal finger
+counts sharing one guard ring side (the dump follower's MB and MN5) gave 131 contact errors; the
+upper row gets an eighth finger shorted to PB, which LVS drops.
+
 ## Power-up with IREF first was never run
 
 The power-up bench ramped IREF's source and VDD together, and the bench IREF has compliance only
