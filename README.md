@@ -37,10 +37,11 @@ current stops and the pin is isolated. A rising READY takes effect at the next e
 the register then holds code 0, with the keep-alive running, for eight more edges while the
 reference settles. With VDD at 0 V the pin meets only an NMOS drain in the substrate.
 
-The core (`cells/shirova_core.sch`), the power cell, the code-0 park cell, the array
-(`cells/shirova_array.sch`, typed out by `cells/gen_array.py`), the switch driver and the dump
-follower are xschem schematics. The
-levels above them are hand-written SPICE in `spice/`, and the logic is SystemVerilog in `rtl/`.
+The analog leaf cells are xschem schematics in `cells/` (the array's typed out by
+`cells/gen_array.py`), and every cell of the IP is drawn in Magic by a short script in `layout/`
+from the kit's device generators. The unit cell, which only the benches use, stays a schematic. The levels above them are hand-written SPICE in `spice/`, and
+the logic is SystemVerilog in `rtl/`. `doc/layout.md` explains each cell's floor plan and
+matching.
 What each design choice fixes is kept in `doc/design_review.rst`, and each design failure met on
 the way in `doc/failures.md`.
 
@@ -136,7 +137,7 @@ at a time, and `make plots-linearity` draws INL and DNL from the model bench.
 | Folder | Contents |
 |---|---|
 | `cells/` | xschem schematics of the analog leaf cells (core, power cell, park cell, array and its unit, driver, dump follower), and the array's generator |
-| `layout/` | the scripts that draw the core and the unit array in Magic, and the one that renders a picture |
+| `layout/` | the scripts that draw the analog cells in Magic, the floor plan that places them side by side, and the one that renders a picture |
 | `model/` | the Python model of the converter, built and judged by the model bench |
 | `spice/` | hand-written levels above the cells: `shirova_analog` and the top `shirova` with the logic |
 | `rtl/`, `tb/`, `flow/` | the register and decoder, its self-checking Icarus testbench, and the stock OpenROAD flow |
