@@ -13,4 +13,6 @@ Xdut vdd 0 iref iout en ready l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 
 
 * Agreement is judged to 0.1 LSB and output resistance from changes of pA, so the solution must
 * converge far below the default tolerances. benches/model_bench.py tightens them again for a second sweep.
-.options reltol=1e-7 abstol=1e-15 vntol=1e-10 klu
+* These sweeps keep the default solver: with KLU they fell back on transient operating points at
+* ff_hot and ss_cold once the array was extracted.
+.options reltol=1e-7 abstol=1e-15 vntol=1e-10

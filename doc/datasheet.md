@@ -4,7 +4,7 @@ Shirova is an 8-bit current-output DAC for the excitation channel of an industri
 
 The summed unit currents leave through one output cascode, whose gate is driven by a chain of three common-source gain stages that locks the summing node. This is the feedback-gain-stage regulated cascode of *Accurate Current Mirror with High Output Impedance*, section 2.2. A new code is loaded on the rising edge of a 1 MHz update clock.
 
-Every figure in this sheet comes from simulation in ngspice with the kit's SKY130 models. None is from silicon. Each figure names the run that made it (see Runs at the end) and says whether it is from the model, the schematic or the extracted core. "Extracted" means the drawn core (output cascode, gain chain, replica path and reference mirror) extracted with its wiring capacitance and simulated inside the schematic array, switch drivers, dump follower, code-0 park cell and power cell. That is how the sign-off configuration simulates the IP.
+Every figure in this sheet comes from simulation in ngspice with the kit's SKY130 models. None is from silicon. Each figure names the run that made it (see Runs at the end) and says whether it is from the model, the schematic or the extracted cells. "Extracted" means every analog cell drawn (the core, the unit array, the power cell, the park cell, the dump follower and the switch driver) and extracted with its wiring capacitance, the array's rails and spines as metal resistors of their drawn size, and simulated together. That is how the sign-off configuration simulates the IP. "Extracted core" marks an older run in which only the core was drawn and the other cells were schematics.
 
 ## Block diagram
 
@@ -203,13 +203,29 @@ The curves are drawn by `doc/plots.py` (`make plots`), which starts its own runs
 
 *Output current noise density at code 255 with IOUT held at 1.2 V. Run R5, extracted core. The dotted line marks 10 kHz.*
 
-![The drawn core](shirova_core.png)
-
-*The drawn core, 144 × 100 um, rendered from its GDS by `make picture`. The NMOS devices sit along the bottom, the PMOS devices along the top and the two Miller capacitors over the PMOS row.*
-
 ![INL and DNL](linearity.png)
 
 *INL and DNL against code at the pin condition that sets each worst figure, with the 3 sigma envelope of unit mismatch. Run R14, model, on an earlier commit whose array, unit cell and core are the ones used now. The steps at multiples of 16 codes are where a segment takes over from the bits, whose units sit in another row behind narrower switches.*
+
+## Layout
+
+Every analog cell is drawn in Magic by a script in `layout/`, checked by DRC and LVS in its own sign-off configuration, and extracted with its wiring capacitance (`doc/layout.md`). The cells are placed side by side in the floor plan below but are not wired to each other, and the logic is placed and routed on its own by the OpenROAD flow.
+
+| Cell | Drawn size (um) | Area from LVS (um²) | Instances |
+|---|---|---|---|
+AREA_ROWS
+
+![The drawn cells placed side by side](shirova_floorplan.png)
+
+*The drawn cells placed side by side and not wired: the array in the middle with the 19 drivers at its right, the core at its left, mirrored so that the reference block faces the array, and the power cell, the dump follower and the park cell below. Rendered from the GDS by `make picture`.*
+
+![The drawn unit array](shirova_array.png)
+
+*The drawn unit array, 165 × 180 um: 16 rows of 18 unit fingers between two dummy rows, the spines at the right with the switch pairs between them. Rendered from its GDS by `make picture`.*
+
+![The drawn core](shirova_core.png)
+
+*The drawn core, 144 × 100 um. The NMOS devices sit along the bottom, the PMOS devices along the top and the two Miller capacitors over the PMOS row.*
 
 ## Application notes
 

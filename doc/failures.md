@@ -110,9 +110,13 @@ spare dummy, whose gate is off and whose drain is bit 15's stripe in the schemat
 With the array extracted, fullscale took 953 s at tt against 183 s on the schematic array and the
 model bench 703 s against 140 s. The Newton iterations were the same; the default sparse solver's
 factorisation took 20 times longer with the array's 1,550 coupling capacitors. Every bench that
-holds the array now runs with KLU (`.options klu`), which brought fullscale back to 181 s with the
+holds the array, except the model's, now runs with KLU (`.options klu`), which brought fullscale back to 181 s with the
 same figures. The noise bench keeps the default solver, because KLU breaks `.noise`, and takes
-17 s.
+17 s. The model bench's sweeps failed with KLU: at ff_hot every homotopy failed and ngspice fell
+back on transient operating points, and one sweep ran for over 20 minutes in CI; at ss_cold the
+full-scale sweep stopped with "timestep too small", also from a deck with fixed register lines,
+an operating point first and 10 mV steps, the same steps with which the fullscale bench converges
+under KLU. The model's decks therefore keep the default solver and take longer.
 
 ## LVS left two array rows off the gate line
 
