@@ -4,6 +4,7 @@
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy
@@ -239,12 +240,16 @@ def main():
     # block simulations at this corner
     cell, wiring, switch_drops = unit_cell(run)
     sigma = unit_sigma(run, folder)
-    output, sweep = output_curve(run, folder, supply)
-    (charge_up, charge_down), residue = transitions(run, folder, supply)
-    glitch = model.Glitch.from_carry(charge_up, charge_down)
 
-    # the nominal array, which the model never reads
-    measured = array_currents(run, folder, [model.PIN_NOMINAL, model.WINDOW_LOW, supply - model.HEADROOM])
+    # The full-scale curve and the nominal array's code sweeps (which the model never reads) take
+    # minutes each on the extracted array, so they run side by side, one ngspice thread each.
+    pins = [model.PIN_NOMINAL, model.WINDOW_LOW, supply - model.HEADROOM]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        curve = pool.submit(output_curve, run, folder, supply)
+        array = pool.submit(lambda: (transitions(run, folder, supply), array_currents(run, folder, pins)))
+        output, sweep = curve.result()
+        ((charge_up, charge_down), residue), measured = array.result()
+    glitch = model.Glitch.from_carry(charge_up, charge_down)
 
     dac = model.Model(cell, wiring, output=output, glitch=glitch, sigma=sigma, switch_drops=switch_drops)
     figures, curves = evaluate(dac, measured, supply)

@@ -432,8 +432,8 @@ T {TC is 16 x 16 um of MIM (0.52 pF). It
 goes to VSS, so DELAY starts at 0 V on
 a ramp. A MOS capacitor would lose most
 of its value below its threshold.} 1260 1950 0 0 0.2 0.2 {}
-T {TP charges TC from VSS once VALID rises. READY rises 1.4 to 2.5 us after VDD passes the
-threshold on a 2 us ramp, and 1.1 to 2.2 us after EN rises with VDD up. That gives the clamps
+T {TP charges TC from VSS once VALID rises. READY rises 1.65 to 2.84 us after VDD passes the
+threshold on a 2 us ramp, and 1.46 to 2.77 us after EN rises with VDD up (drawn cell). That gives the clamps
 time to empty VGU. TN empties TC within about 25 ns whenever VALID falls.} 700 2080 0 0 0.2 0.2 {}
 T {Schmitt trigger} 700 2260 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 2380 0 0 {name=HP1

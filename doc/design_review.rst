@@ -226,7 +226,7 @@ later work and are not in this table yet.
        VDD near 1.4 V sank 5.27 mA at ss_cold. The bench looked only after VDD reached 1.7 V.
      - serious
      - A power cell with a supply detector works from VDD alone and holds READY low until VDD
-       has passed 1.1 to 1.45 V for 1.4 to 2.5 us. READY is the register's enable, so the
+       has passed 1.1 to 1.46 V for 1.65 to 2.84 us. READY is the register's enable, so the
        register holds code 0 with its sleep line high, and clamps take IREF, VGU and the
        cascode's gate to VSS. Once awake the register holds code 0 for eight more edges, because
        VGU overshoots by up to 24 mV while the reference's cascode bias comes up (441 uA on the

@@ -31,7 +31,7 @@ when slow and cold. A replica path holds the reference mirror's drains at SUM's 
 ```
 
 EN reaches the register through the power cell as READY, which stays low until VDD has passed
-1.1 to 1.45 V for 1.4 to 2.5 us. While READY is low the register holds code 0 and raises SLEEP,
+1.1 to 1.46 V for 1.65 to 2.84 us. While READY is low the register holds code 0 and raises SLEEP,
 and the power cell's clamps take IREF, VGU and the output cascode's gate to VSS, so every bias
 current stops and the pin is isolated. A rising READY takes effect at the next edge of CLK, and
 the register then holds code 0, with the keep-alive running, for eight more edges while the
@@ -47,53 +47,76 @@ the way in `doc/failures.md`.
 
 ## Results
 
-Every figure below is from `.ci/run` on a fresh clone of commit e425b13 beside a copy of the
-shared documents, with an empty HOME (tests, then `signoff run` on both configurations). It ended
-in SIGNOFF PASS for `signoff/shirova.toml` and for `signoff/shirova_core.toml`, ran 346 tests, and
-took 14 min 28 s on 8 cores, two of which were running `make records` at the same time. The main
-configuration simulates the drawn core as extracted (capacitance only) inside the schematic array,
-power cell, park cell, dump follower and drivers, so every analog row below is an extracted-core
-figure, although signoff's row lines say "on the schematic" because the other cells are
-schematics. The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, −40 C, passives high) and ff_hot
-(1.9 V, 125 C, passives low), and the worst one is named.
+Every figure below is from `.ci/run` on a fresh clone of commit e5fd205 beside a copy of the
+shared documents, with an empty HOME (tests, then `signoff run` on every configuration). It ended
+in SIGNOFF PASS for all seven configurations, ran 418 tests, and took 30 min 7 s on 8 cores, over
+the 20 minutes aimed at (see below). The main configuration simulates every analog cell drawn and
+extracted (capacitance only, the array's rails and spines as metal resistors of their drawn size);
+signoff's row lines still say "on the schematic" for the model bench, because the model's own unit
+cell is a schematic. The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, −40 C, passives high) and
+ff_hot (1.9 V, 125 C, passives low), and the worst one is named.
 
 | Row | Limit | Result | Corner |
 |---|---|---|---|
-| Full-scale change over the pin window | ≤ 0.1 LSB (stretch 0.02) | 0.0000083 LSB | ff_hot |
-| Systematic full-scale error at 1.2 V | ≤ 0.3 % | 0.130 % | ss_cold |
-| Random full-scale error at 3 sigma, 16 mismatch samples (stretch project row) | ≤ 1 % | 1.50 %, missed | tt |
+| Full-scale change over the pin window | ≤ 0.1 LSB (stretch 0.02) | 0.0000082 LSB | ff_hot |
+| Systematic full-scale error at 1.2 V | ≤ 0.3 % | 0.122 % | ss_cold |
+| Random full-scale error at 3 sigma, 64 mismatch samples (stretch project row) | ≤ 1 % | 1.05 %, missed | tt |
 | Unit mismatch, sigma(I)/I of 64 unit cells (project row) | ≤ 1.2 % | 0.92 % | ss_cold |
-| INL at 3 sigma over the pin window (model) | ≤ 0.5 LSB | 0.24 LSB | ss_cold |
-| Model against the transistors, every sixteenth code and 255 | ≤ 0.1 LSB | 0.0042 LSB | ff_hot |
+| INL at 3 sigma over the pin window (model) | ≤ 0.5 LSB | 0.23 LSB | ss_cold |
+| Model against the transistors, every sixteenth code and 255 | ≤ 0.1 LSB | 0.018 LSB | ss_cold |
 | SFDR of a 9.949 kHz full-scale sine at 1 MS/s (model, stretch row) | ≥ 65 dBc | 68.8 dBc | ss_cold |
-| 127 to 128 settling | ≤ 400 ns | 11.4 ns | ff_hot |
-| Phase margin, codes 16 and 255, both pin ends | ≥ 55 deg | 79.2 deg | ff_hot |
-| Phase margin at code 1 (project row) | ≥ 55 deg | 62.1 deg | ff_hot |
+| 127 to 128 settling | ≤ 400 ns | 12.2 ns | ff_hot |
+| Phase margin, codes 16 and 255, both pin ends | ≥ 55 deg | 79.1 deg | ff_hot |
+| Phase margin at code 1 (project row) | ≥ 55 deg | 61.9 deg | ff_hot |
 | Output noise at 10 kHz, full scale | ≤ 150 pA/rtHz | 110 pA/rtHz | tt |
-| Supply current at code 255 | ≤ 150 uA | 57.5 uA | tt |
-| Whole circuit, code sequence against code × IREF/8 | ≤ 1 LSB | 0.42 LSB | ss_cold |
-| Same samples against their own DC current (project row) | ≤ 0.5 LSB | 0.28 LSB | ff_hot |
-| Same, ff at 1.7 V and 125 C (project row, a crossing) | ≤ 0.5 LSB | 0.40 LSB | ff_hot at 1.7 V |
-| Same, ss at 1.7 V and 125 C (project row, a crossing) | ≤ 0.5 LSB | 0.34 LSB | ss_cold at 125 C |
-| Analog supply current with EN low, CLK stopped (project rows) | ≤ 0.1 uA, ≤ 2 uA at ff_hot | 0.0071 uA, 0.61 uA | tt, ff_hot |
-| IOUT leakage with EN low, pin at 0.7 V and VDD − 0.2 V (project rows) | ≤ 1 nA, ≤ 50 nA at ff_hot | 0.0032 nA, 0.11 nA | tt, ff_hot |
-| Wake-up, EN high to full scale within 0.5 LSB (project row) | ≤ 20 us | 11.3 us | ss_cold |
-| Current sourced out of IOUT entering power-down from 255 (project row) | ≤ 10 uA | 3.0 uA | ff_hot |
+| Supply current at code 255 | ≤ 150 uA | 57.1 uA | tt |
+| Whole circuit, code sequence against code × IREF/8 | ≤ 1 LSB | 0.46 LSB | ss_cold |
+| Same samples against their own DC current (project row) | ≤ 0.5 LSB | 0.32 LSB | ff_hot |
+| Same, ff at 1.7 V and 125 C (project row, a crossing) | ≤ 0.5 LSB | 0.44 LSB | ff_hot at 1.7 V |
+| Same, ss at 1.7 V and 125 C (project row, a crossing) | ≤ 0.5 LSB | 0.44 LSB | ss_cold at 125 C |
+| Analog supply current with EN low, CLK stopped (project rows) | ≤ 0.1 uA, ≤ 2 uA at ff_hot | 0.0083 uA, 0.60 uA | ss_cold, ff_hot |
+| IOUT leakage with EN low, pin at 0.7 V and VDD − 0.2 V (project rows) | ≤ 1 nA, ≤ 50 nA at ff_hot | 0.0021 nA, 0.11 nA | ss_cold, ff_hot |
+| Wake-up, EN high to full scale within 0.5 LSB (project row) | ≤ 20 us | 11.7 us | ss_cold |
+| Current sourced out of IOUT entering power-down from 255 (project row) | ≤ 10 uA | 6.9 uA | ff_hot |
 | IOUT current with VDD at 0 V, pin at 0.7, 1.2 and 1.9 V (project row) | ≤ 1 uA | 0.00029 uA | ff_hot |
-| Peak pin current over a supply ramp, IREF 25 us first, 100 ns average (project row) | ≤ 265 uA | 257.9 uA | ss_cold |
-| Supply detector: READY rises once on a slow ramp; its threshold (project rows) | 1; ≤ 1.6 V | 1; 1.45 V | every corner; ss_cold |
+| Peak pin current over a supply ramp, IREF 25 us first, 100 ns average (project row) | ≤ 265 uA | 260.3 uA | ss_cold |
+| Supply detector: READY rises once on a slow ramp; its threshold (project rows) | 1; ≤ 1.6 V | 1; 1.46 V | every corner; ss_cold |
 | Logic testbench mismatches, codes compared, unknowns after reset | 0, 256, 0 | 0, 256, 0 | Icarus |
 | Routed logic: violations, antenna, setup and hold slack | 0, 0, ≥ 0, ≥ 0 | 0, 0, 497 ns, 0.19 ns | slow and fast Liberty |
-| Drawn core alone: phase margin with a bench current into SUM | ≥ 55 deg | 80.8 deg | ff_hot |
-| Drawn core alone: reference source strap and VSSC line | ≤ 2 Ohm | 1.18 Ohm | geometry |
 
-The four planted faults (thermometer off by one, the second Miller MIM unit left out, the array's
-units drawn 1 % narrow, the PMOS half of the pin's gate put back) were each caught, and so was the
-drawn core's reference source strapped to VSS, by LVS. The code sequence includes steps from codes
-1, 2 and 15 up to 128, 192 and 255, which the large-step boost in the core settles. The crossings,
-the code-0 glitches, power-up with IREF with and after VDD, and the power-down benches at the
-crossings are run outside CI by `make records` and are in `doc/records.md`. The datasheet is
-`doc/datasheet.md`, and the model is described in `doc/model.md`.
+Each drawn cell also passes its own configuration: DRC with no error in the kit's KLayout deck and
+in Magic, an LVS match, extraction, and one row on the cell alone.
+
+| Cell | Area (um²) | Own row | Limit | Result | Corner |
+|---|---|---|---|---|---|
+| Core | 14,387 | phase margin with a bench current into SUM | ≥ 55 deg | 80.8 deg | ff_hot |
+| | | reference source strap and VSSC line | ≤ 2 Ohm | 1.18 Ohm | geometry |
+| Unit array | 29,608 | spread of the 19 group currents per unit, code 255 | ≤ 1 % | 0.57 % | ss_cold |
+| | | VSSC rise at code 255 against the layout script's pieces | ≤ 10 % | 0.015 % | ff_hot |
+| Power cell | 10,457 | supply detector threshold | ≤ 1.6 V | 1.46 V | ss_cold |
+| Dump follower | 3,864 | DUMP above the summing node's level | ≤ 200 mV | 152 mV | ff_hot |
+| Park cell | 3,280 | break-before-make gap on ZERO's edges | ≥ 0.5 ns | 1.83 ns | ff_hot |
+| Switch driver (19 placed) | 267 each | where ON and OFF cross, share of VDD | ≥ 75 % | 82.1 % | ss_cold |
+
+The analog cells take 66,700 um² together (the drivers counted 19 times), and the unwired floor
+plan in `doc/layout.md` spans 375 × 252 um.
+
+The four planted faults of the main configuration (thermometer off by one, the second Miller MIM
+unit left out, the array's units narrowed in both the schematic and the array's layout script, the
+PMOS half of the pin's gate put back in both the park cell's schematic and its layout) were each
+caught, and so were the core's reference source strapped to VSS and the array's spare dummy with
+its gate on the row's VGU, by LVS. The code sequence includes steps from codes 1, 2 and 15 up to
+128, 192 and 255, which the large-step boost in the core settles. The crossings, the code-0
+glitches, power-up with IREF with and after VDD, and the power-down benches at the crossings are
+run outside CI by `make records` and are in `doc/records.md`; they were last run before the array
+and the small cells were drawn. The datasheet is `doc/datasheet.md`, and the model is described in
+`doc/model.md`.
+
+CI took 30 minutes, against the 20 aimed at. The model bench takes about 11 minutes a corner on the
+extracted array, once in the spec rows and once more for the planted fault that narrows the units.
+The array's 1,550 coupling capacitors make the default sparse solver's factorisation about 20 times
+slower, and KLU, which brought every other bench back to its old time, fails to converge in the
+model's tightly toleranced sweeps at ff_hot and ss_cold (`doc/failures.md`).
 
 The release run, `signoff run signoff/shirova.toml --release`, was not repeated for this design;
 the stretch row for the random full-scale error is missed, and it is listed with its figure in
