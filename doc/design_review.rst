@@ -208,8 +208,8 @@ Review of the corners, layout and model, and of the plan beyond the specificatio
 The design with its core drawn and extracted was read again as built, with short benches on the
 cases below, and a fresh clone's CI was run on a machine that had only what ``.ci/run`` installs.
 The plan for power-down, the drawing of the other cells and the trim was then read against the
-design. The findings on drawing the remaining cells and on the trim (PB1 to PB4) belong to that
-later work and are not in this table yet.
+design. PB1 and PB2, on drawing the remaining cells, are in the table with the runs that cover
+them; PB3 and PB4 belong to the trim and are not in this table yet.
 
 .. list-table::
    :header-rows: 1

@@ -72,7 +72,7 @@ LSB is 1 uA. The Limit column gives the specification's limit, or the project's 
 | Systematic full-scale error | against 255/8 × IREF, IOUT = 1.2 V | 0.006 | 0.061 | 0.122 | % | ≤ 0.3 | R15, extracted |
 | Random full-scale error, 3 sigma | 64 mismatch samples, IOUT = 1.2 V, tt | | 1.05 | | % | ≤ 1 (project, stretch, missed) | R15, extracted |
 | Full-scale change over the pin window | code 255, IOUT 0.7 V to VDD − 0.2 V | 0.0000048 | 0.0000051 | 0.0000082 | LSB | ≤ 0.1 (stretch 0.02) | R15, extracted |
-| Output resistance | slope of the same sweep | 121 | 176 | 176 | GOhm | | R15, extracted |
+| Output resistance | least-squares slope of the same sweep | 140 | 228 | 266 | GOhm | | R1, extracted |
 | Current at code 1 | IOUT at the bench load | 1.0004 | 1.0004 | 1.0034 | uA | | R15, extracted |
 | Current at code 0 | IOUT at 0.7 V and at VDD − 0.2 V, worst | 0.0015 | 0.0016 | 0.110 | nA | | R15, extracted |
 | INL, 3 sigma | worst over the pin window | 0.163 | 0.200 | 0.234 | LSB | ≤ 0.5 | R15, model |
@@ -133,7 +133,7 @@ The loop gain is taken at the cascode gate by Tian's two injections, with the be
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|---|
-| Output current noise | 10 kHz, code 255, IOUT held at 1.2 V | 104.6 | 109.8 | 115.0 | pA/rtHz | ≤ 150 at tt | R5, extracted |
+| Output current noise | 10 kHz, code 255, IOUT held at 1.2 V | 104.5 | 109.8 | 115.0 | pA/rtHz | ≤ 150 at tt | R5, extracted |
 | Output current noise | same, schematic core | | 109.8 | | pA/rtHz | ≤ 150 | R6, schematic |
 | Supply current, analog cells and drivers | code 255, IOUT = 1.2 V | 56.62 | 57.11 | 60.93 | uA | ≤ 150 at tt | R15 (tt) and R9, extracted |
 | Supply current of the logic | 1 MHz clock | 1.26 | | 1.55 | uA | | R10, routed logic |
@@ -186,27 +186,27 @@ The curves are drawn by `doc/plots.py` (`make plots`), which starts its own runs
 
 ![Full-scale current over the pin window](fullscale.png)
 
-*Full-scale current against pin voltage at code 255, as the change from its value at 1.2 V. Run R1, extracted core. The legend gives each corner's current at 1.2 V.*
+*Full-scale current against pin voltage at code 255, as the change from its value at 1.2 V. Run R1, every analog cell extracted. The legend gives each corner's current at 1.2 V.*
 
 ![Step from 127 to 128](step_127_128.png)
 
-*Output current on the step from 127 to 128 into the bench load, as the distance from the final current. Run R2, extracted core, logic in Icarus. The dotted lines are the 0.5 LSB band. On this step the four binary groups turn off and the eighth segment turns on, and the pin current dips by up to 20 LSB for about a nanosecond at that edge.*
+*Output current on the step from 127 to 128 into the bench load, as the distance from the final current. Run R2, every analog cell extracted, logic in Icarus. The dotted lines are the 0.5 LSB band. On this step the four binary groups turn off and the eighth segment turns on, and the pin current dips by up to 20 LSB for about a nanosecond at that edge.*
 
 ![Step from 1 to 255](step_1_255.png)
 
-*Output current on the step from code 1 to 255 (sample 25 of the dac sequence), as the distance from the DC current of 255, on a scale that is linear within 1 LSB and logarithmic outside. Run R3, extracted core, logic in Icarus. The dashed line is the sampling instant, 50 ns before the next edge. The ringing in the first 100 ns is the gain chain's large-step boost, which rings while it is on (Design failures, section "Large steps from low codes left up to 1.45 LSB at ff_hot"). The slow tail at ff_hot is the recovery of the gate line VGU.*
+*Output current on the step from code 1 to 255 (sample 25 of the dac sequence), as the distance from the DC current of 255, on a scale that is linear within 1 LSB and logarithmic outside. Run R3, every analog cell extracted, logic in Icarus. The dashed line is the sampling instant, 50 ns before the next edge. The ringing in the first 100 ns is the gain chain's large-step boost, which rings while it is on (Design failures, section "Large steps from low codes left up to 1.45 LSB at ff_hot"). The slow tail at ff_hot is the recovery of the gate line VGU.*
 
 ![Loop gain and phase](loop.png)
 
-*Loop gain and phase of the gain chain at codes 1, 16 and 255 with the pin at 0.7 V (solid) and at VDD − 0.2 V (dashed), at each corner. Run R4, extracted core. The legend gives each phase margin.*
+*Loop gain and phase of the gain chain at codes 1, 16 and 255 with the pin at 0.7 V (solid) and at VDD − 0.2 V (dashed), at each corner. Run R4, every analog cell extracted. The legend gives each phase margin.*
 
 ![Output noise spectrum](noise.png)
 
-*Output current noise density at code 255 with IOUT held at 1.2 V. Run R5, extracted core. The dotted line marks 10 kHz.*
+*Output current noise density at code 255 with IOUT held at 1.2 V. Run R5, every analog cell extracted. The dotted line marks 10 kHz.*
 
 ![INL and DNL](linearity.png)
 
-*INL and DNL against code at the pin condition that sets each worst figure, with the 3 sigma envelope of unit mismatch. Run R14, model, on an earlier commit whose array, unit cell and core are the ones used now. The steps at multiples of 16 codes are where a segment takes over from the bits, whose units sit in another row behind narrower switches.*
+*INL and DNL against code at the pin condition that sets each worst figure, with the 3 sigma envelope of unit mismatch. Run R14, model, on an earlier commit, before the array was drawn; the bit row's order and the wire pieces have changed since, and the INL and DNL figures in the table are R15's. The steps at multiples of 16 codes are where a segment takes over from the bits, whose units sit in another row behind narrower switches.*
 
 ## Layout
 
@@ -274,7 +274,7 @@ A production trim of full scale will follow. It corrects gain only, so it must s
 
 ## Runs
 
-The simulations used the main sign-off configuration, with one ngspice thread a run. R15 is the CI run, `.ci/run` on a fresh clone of commit e5fd205, which runs `signoff run` on every configuration in `signoff/`: the main one with every analog cell extracted, and each drawn cell's own. R1 to R5 are the runs of `make plots` on the same commit, two at a time, and R9 was run on it too. R7 and R8 are those of `make records` on commit ed09702, R6 was run on commit 9834fd0 and R14 on commit 5a872db, all three before the array and the small cells were drawn. R12 was run on commit ed09702. R10 ran the flow (`python3 flow/run.py`) on commit 6a8c26f, the register with EN, its sleep line and the wake count, and its supply and leakage currents are the report's total and leakage power over the Liberty corner's supply. In the table, "three corners" stands for `--corner tt,ss_cold,ff_hot`.
+The simulations used the main sign-off configuration, with one ngspice thread a run. R15 is the CI run, `.ci/run` on a fresh clone of commit 4401c3f (commit e5fd205, with the same benches, gave the same figures), which runs `signoff run` on every configuration in `signoff/`: the main one with every analog cell extracted, and each drawn cell's own. R1 to R5 are the runs of `make plots` on commit e5fd205, two at a time, and R9 was run on that commit too. R7 and R8 are those of `make records` on commit ed09702, R6 was run on commit 9834fd0 and R14 on commit 5a872db, all three before the array and the small cells were drawn. R12 was run on commit ed09702. R10 ran the flow (`python3 flow/run.py`) on commit 6a8c26f, the register with EN, its sleep line and the wake count, and its supply and leakage currents are the report's total and leakage power over the Liberty corner's supply. In the table, "three corners" stands for `--corner tt,ss_cold,ff_hot`.
 
 | Run | Command | Simulated |
 |---|---|---|
