@@ -49,8 +49,9 @@ the way in `doc/failures.md`.
 
 Every figure below is from `.ci/run` on a fresh clone of commit 4401c3f beside a copy of the
 shared documents, with an empty HOME (tests, then `signoff run` on every configuration). It ended
-in SIGNOFF PASS for all seven configurations and ran 418 tests. It took 28 min 50 s on 8 cores, two
-of which were running `make plots`, over the 20 minutes aimed at (see below). The main configuration simulates every analog cell drawn and
+in SIGNOFF PASS for all seven configurations and ran 418 tests. Run again on commit cc3e1c8, which
+changes only documents, with nothing else on the machine, it passed the same way in 25 min 15 s on
+8 cores, over the 20 minutes aimed at (see below). The main configuration simulates every analog cell drawn and
 extracted (capacitance only, the array's rails and spines as metal resistors of their drawn size);
 signoff's row lines still say "on the schematic" for the model bench, because the model's own unit
 cell is a schematic. The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, −40 C, passives high) and
@@ -112,11 +113,11 @@ run outside CI by `make records` and are in `doc/records.md`; they were last run
 and the small cells were drawn. The datasheet is `doc/datasheet.md`, and the model is described in
 `doc/model.md`.
 
-CI takes about half an hour, against the 20 minutes aimed at. On commit e5fd205, with the same
-benches and figures and nothing else running, it took 30 min 7 s (spec rows 652 s, planted faults
-1044 s). The model bench took about 11 minutes a corner on the extracted array, once in the spec
-rows and once more for the planted fault that narrows the units; it now runs its full-scale curve
-and its code sweeps side by side, about 6 minutes a corner.
+CI takes 25 minutes, against the 20 aimed at: the main configuration's spec rows 660 s and its
+planted faults 737 s on commit cc3e1c8. The model bench is the longest, about 6 minutes a corner on
+the extracted array with its full-scale curve and its code sweeps side by side (11 minutes in
+series, which made CI 30 min 7 s on commit e5fd205), once in the spec rows and once more for the
+planted fault that narrows the units.
 The array's 1,550 coupling capacitors make the default sparse solver's factorisation about 20 times
 slower, and KLU, which brought every other bench back to its old time, fails to converge in the
 model's tightly toleranced sweeps at ff_hot and ss_cold (`doc/failures.md`).

@@ -124,7 +124,7 @@ Extraction is capacitance only, so a rail drawn as plain metal would come out as
 
 `python3 layout/shirova_array.py --pieces --res typ|low|high --temp T` prints these from the kit's sheet resistance and width bias at that resistor corner and temperature, heated from 27 C as ngspice does. VSS enters at row 0's spine node, and VSSC, VGU, SUM and DUMP leave at row 8's. The model bench simulates one test resistor of each geometry at the corner, so the model's wiring terms are these pieces too.
 
-The known answer that ties the drawing to the model is the rise of VSSC over VSS at code 255. The array's own bench (`benches/array_dc.sp`) runs the extracted array with a bench reference of eight units pushing 8 uA into VSSC, and its post script computes the same rise from the model's ladder with the script's pieces and the simulated group currents. They agree within 0.015 % at every corner (row `vssc_agreement`, at most 10 %). The rise itself is 0.04 to 0.05 mV, far below the 0.3 Ohm a row that the schematic once estimated.
+The known answer that ties the drawing to the model is the rise of VSSC over VSS at code 255. The array's own bench (`benches/array_dc.sp`) runs the extracted array with a bench reference of eight units pushing 8 uA into VSSC, and its post script computes the same rise from the model's ladder with the script's pieces and the simulated group currents. They agree within 0.015 % at every corner (row `vssc_agreement`, at most 10 %). The rise itself is 0.04 to 0.05 mV, against about 70 uV with the schematic's earlier estimate of 0.3 Ohm a row rail.
 
 Two resistances stay outside every simulation. Each row's metal2 source bar, which collects the 16 sources before the marked piece, has about 3.5 Ohm end to end, partly strapped in metal3. It is the same in every row, so it moves full scale, not linearity. The via stacks are not counted either.
 
@@ -146,7 +146,7 @@ The power cell (`shirova_power`) is drawn by `layout/shirova_power.py`, with the
 `layout/shirova_cells.py` draws the three small cells from one table each. NMOS devices go in a bottom row and PMOS devices in a top row, every net has a metal4 rail, and each terminal reaches its rail by a metal3 strap.
 
 - The driver is instanced 19 times, so it is a small cell with VDD along the top, VSS along the bottom, IN on the left and ON and OFF on the right. Each NMOS sits under its PMOS.
-- In the dump follower, MN5 and MB are interdigitated over two rows of unit fingers (W = 8 um, L = 6 um), and MPD and MPM are drawn as a common-centroid quad. MF is one row of 53 fingers.
+- In the dump follower, MN5 and MB are interdigitated over two rows of unit fingers (W = 8 um, L = 6 um), and MPD and MPM share one row of four fingers in the order MPD, MPM, MPM, MPD, a common centroid. MF is one row of 53 fingers.
 - In the park cell, the logic's NMOS devices sit under their PMOS devices, and the keep-alive KU, the pull-up PK and the pin's gate TN sit under no PMOS, so that PK reaches VDD directly.
 
 | Row | Limit | tt | ss_cold | ff_hot |
