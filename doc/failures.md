@@ -118,6 +118,21 @@ full-scale sweep stopped with "timestep too small", also from a deck with fixed 
 an operating point first and 10 mV steps, the same steps with which the fullscale bench converges
 under KLU. The model's decks therefore keep the default solver and take longer.
 
+## The power-down bench's operating point needs the transient fallback
+
+With every cell extracted, the sleep bench's first operating point (EN low, every bias off, most
+nodes high-impedance) fails gmin and source stepping at tt and ss_cold, with KLU and with the
+default solver alike, and ngspice finds it by its transient fallback; signoff notes this. The
+bench takes its figures as averages over the last 10 us of a 20 us transient, so the fallback's
+start has settled by then. Not fixed further.
+
+## The core's drawing deleted the other cells' layouts
+
+The core's script cleared every GDS in `build/layout` before drawing, so a cell drawn before it
+lost its layout, and the first Makefile rules had to draw the others after the core. The core's
+script now clears only its own GDS and the Magic views in its folder, and each other script works
+in a folder of its own.
+
 ## LVS left two array rows off the gate line
 
 Rows 0 and 15 came out of LVS with their gates on nets of their own. Their via's edges had been
