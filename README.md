@@ -30,12 +30,13 @@ when slow and cold. A replica path holds the reference mirror's drains at SUM's 
                                                             stage 3)
 ```
 
-EN reaches the register through the power cell as READY, which stays low until VDD has passed
-1.1 to 1.46 V for 1.65 to 2.84 us. While READY is low the register holds code 0 and raises SLEEP,
-and the power cell's clamps take IREF, VGU and the output cascode's gate to VSS, so every bias
-current stops and the pin is isolated. A rising READY takes effect at the next edge of CLK, and
-the register then holds code 0, with the keep-alive running, for eight more edges while the
-reference settles. With VDD at 0 V the pin meets only an NMOS drain in the substrate.
+EN reaches the register through the power cell as READY, which stays low until VDD has passed 1.1 to
+1.46 V (tt, ss_cold and ff_hot, without mismatch) for 1.65 to 2.84 us. While READY is low the
+register holds code 0 and raises SLEEP, and the power cell's clamps take IREF, VGU and the output
+cascode's gate to VSS, so every bias current stops and the pin is isolated. A rising READY takes
+effect at the next edge of CLK, and the register then holds code 0, with the keep-alive running, for
+eight more edges while the reference settles. With VDD at 0 V the pin meets only an NMOS drain in
+the substrate.
 
 The analog leaf cells are xschem schematics in `cells/` (the array's typed out by
 `cells/gen_array.py`), and every cell of the IP is drawn in Magic by a short script in `layout/`

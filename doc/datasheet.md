@@ -135,8 +135,10 @@ The loop gain is taken at the cascode gate by Tian's two injections, with the be
 |---|---|---|---|---|---|---|---|
 | Output current noise | 10 kHz, code 255, IOUT held at 1.2 V | 104.5 | 109.8 | 115.0 | pA/rtHz | ≤ 150 at tt | R5, extracted |
 | Output current noise | same, schematic core | | 109.8 | | pA/rtHz | ≤ 150 | R6, schematic |
-| Supply current, analog cells and drivers | code 255, IOUT = 1.2 V | 56.62 | 57.11 | 60.93 | uA | ≤ 150 at tt | R15 (tt) and R9, extracted |
+| Supply current, analog cells and drivers | code 255, where it is lowest, IOUT = 1.2 V | 56.62 | 57.11 | 60.93 | uA | ≤ 150 at tt | R15 (tt) and R9, extracted |
 | Supply current of the logic | 1 MHz clock | 1.26 | | 1.55 | uA | | R10, routed logic |
+
+Each unit steered to DUMP draws its current from VDD through the dump follower. The supply current therefore rises by about IREF/8 for each code below 255. At code 0 it is about the full-scale current plus the 32 uA keep-alive above the code-255 figure.
 
 Output noise is from a .noise analysis with the pin held by an ideal source, so the load's own noise is left out. The reference mirror dominates, because its noise reaches the output multiplied by about 255/8. ngspice has no periodic noise analysis and the switches are static in .noise, so the figure is an estimate for a circuit that is clocked at 1 MHz. The extracted and schematic cores give the same 109.8 pA/rtHz at tt.
 
@@ -155,7 +157,7 @@ The logic runs behaviourally in Icarus during the whole-circuit benches, so the 
 | Peak current sourced out of IOUT, entering power-down | EN falling at code 255 | 3.2 | 5.0 | 6.9 | uA | ≤ 10 (project row) | R15, extracted |
 | Peak IOUT current during power-up, 100 ns average | IREF 25 us before VDD, EN high, code 255, IOUT = 1.2 V | 255.70 | 257.24 | 260.25 | uA | ≤ 265 (project row) | R15, extracted |
 | Peak IOUT current during power-up, raw | same, the spike of leaving code 0 | 327 | 482 | 763 | uA | | R15, extracted |
-| Supply detector threshold, rising VDD | VDD ramp over 500 us, EN high | 1.11 | 1.31 | 1.46 | V | ≤ 1.6 (project row) | R15, extracted power cell alone |
+| Supply detector threshold, rising VDD | VDD ramp over 500 us, EN high, no mismatch | 1.11 | 1.31 | 1.46 | V | ≤ 1.6 (project row) | R15, extracted power cell alone |
 | Supply detector release, falling VDD | same | 0.99 | 1.20 | 1.36 | V | | R15, extracted power cell alone |
 | READY delay after the threshold | VDD ramp over 2 us | 1.65 | 1.97 | 2.84 | us | | R15, extracted power cell alone |
 | EN falling to READY low | | 2.15 | 2.66 | 3.53 | ns | | R15, extracted power cell alone |
@@ -252,7 +254,7 @@ IREF takes 8 uA into the pin from the integrator's reference source. The pin sit
 
 ### Code 0
 
-RST_N clears the register to code 0, and code 0 can also be written at any time. At code 0 the NMOS pass gate isolates the pin, and the 32 uA keep-alive runs from VDD through the cascode's drain. The pin then sinks only leakage, 0.7 to 3 pA at tt and ss_cold and 0.11 nA at ff_hot, at either end of the pin window (R15). The gate's enables are break-before-make, so the pull-up from VDD does not drive the pin. Note that the keep-alive is drawn from VDD at code 0 in place of the code's own current.
+RST_N clears the register to code 0, and code 0 can also be written at any time. At code 0 the NMOS pass gate isolates the pin, and the 32 uA keep-alive runs from VDD through the cascode's drain. The pin then sinks only leakage, 0.7 to 3 pA at tt and ss_cold and 0.11 nA at ff_hot, at either end of the pin window (R15). The gate's enables are break-before-make, so the pull-up from VDD does not drive the pin. At code 0, VDD supplies the keep-alive and, through the dump follower, every unit's current (see Noise and supply).
 
 Leaving code 0 is a small step for the loop, because the chain has stayed at its operating point. The first code after 0 therefore settles like any other step. The pin sees a sunk spike on the exit and a smaller sourced one on the entry (R8), each lasting a nanosecond or less.
 
@@ -262,7 +264,7 @@ EN low powers the IP down at once, without a clock edge. The register clears to 
 
 ### Power-up
 
-VDD and IREF may come up in either order, and EN may be tied to VDD. The power cell's supply detector holds READY low until VDD has passed 1.11 to 1.46 V for 1.65 to 2.84 us, and the register holds code 0 with SLEEP high until then. With VDD at 0 V the pin carries at most 0.29 nA anywhere up to 1.9 V (R15), because the only device on it is the pass gate's NMOS, whose drain sits in the substrate.
+VDD and IREF may come up in either order, and EN may be tied to VDD. The power cell's supply detector holds READY low until VDD has passed 1.11 to 1.46 V for 1.65 to 2.84 us, and the register holds code 0 with SLEEP high until then. The threshold's range holds at the three corners without mismatch. Mismatch moves the threshold up as well as down. At fs, 1.7 V and −40 C, READY can stay low with VDD at 1.7 V, and the IP then does not wake. With VDD at 0 V the pin carries at most 0.29 nA anywhere up to 1.9 V (R15), because the only device on it is the pass gate's NMOS, whose drain sits in the substrate.
 
 In the power-up bench VDD ramps from 0 in 2 us, RST_N is released 1 us into the ramp, CLK runs from 1.5 us into the ramp and code 255 waits. With IREF applied 25 us before VDD, the pin never sinks more than 260.3 uA averaged over 100 ns, and full scale is within 0.5 LSB 9.7 to 12.0 us after VDD reaches 1.7 V (R15). With IREF applied with VDD or 6 us after the ramp began, the peak was at most 256.9 uA and full scale within 0.5 LSB 9.7 to 10.7 us after VDD reached 1.7 V in R7, a run with the core alone drawn. The whole-circuit benches release RST_N at 4 us and load their first code at 14.5 us, 12.5 us after the ramp ends.
 
